@@ -1,0 +1,52 @@
+CELLS := cdc_bias cdc_vth cdc_osc cdc_trim cdc_swap cdc_ls
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+PYTHON ?= python3
+
+# xschem writes state under HOME, and runs started together can fail without it
+XSCHEM_HOME := $(CURDIR)/build/home
+XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlist cosim logic flow schematics test check clean
+.DELETE_ON_ERROR:
+
+all: netlist cosim test
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschemrc | build/netlist $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $<
+	grep -q '^\.subckt $* ' $@
+
+cosim: build/cosim/cdc_ctrl.vvp
+
+build/cosim/cdc_ctrl.vvp: tb/cdc_ctrl_cosim.sv rtl/cdc_ctrl.sv | build/cosim
+	iverilog -g2012 -o $@ $^
+
+build/netlist build/cosim $(XSCHEM_HOME)/.xschem:
+	mkdir -p $@
+
+logic:
+	$(MAKE) -f tb/tb.mk logic
+
+flow:
+	bash flow/run.sh
+
+test:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+clean:
+	rm -rf build
+
+# schematics drawn by script; run after changing a script, then commit the .sch
+schematics:
+	python3 tools/schematics/draw_bias.py xschem/cdc_bias.sch 122 2.2
+	python3 tools/schematics/draw_vth.py xschem/cdc_vth.sch 48
+	python3 tools/schematics/gen_osc.py tools/schematics/osc.txt xschem/cdc_osc.sch
+	python3 tools/schematics/draw_trim_swap.py xschem

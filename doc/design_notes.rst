@@ -1,0 +1,84 @@
+Design notes
+============
+
+Each entry records a design failure met while the first cut was built, its cause and the fix. Figures are from the schematic in ngspice, in the run named.
+
+Bias start-up slow at ss_cold
+-----------------------------
+
+After a fast supply ramp the bias took 295 µs to settle at ss_cold. The start-up leg injected into vnb, but the 3.7 MΩ source resistor of the beta multiplier limited how fast the nfet pair pulled vpb down. An inverter on the sense node now drives an nfet that pulls vpb down directly, and settling fell to 73 µs (own transient of the startup bench at ss_cold).
+
+Bias current pulled by the supply
+---------------------------------
+
+The bias current rose 16.5% from 0.9 V to 1.8 V because of drain-induced barrier lowering in the multiplier's wide nfet, whose drain sat on vpb. An lvt cascode on vnb was added in its drain, and the rise fell to 9.6%, of which about 6% is the test load's own drain sensitivity (operating-point runs at tt).
+
+Finger counts and ngspice's compatibility mode
+----------------------------------------------
+
+The sign-off runs ngspice with ``ngbehavior=hsa``. Without it, a pfet_01v8_lvt of W 89.6 µm in 160 fingers is binned on its total width and carries about a third of what 160 separate W 0.56 µm units carry at the same gate voltage. Every own deck now uses the same mode, and the mirrors, the bias diode and the trim units were sized with it. Under that mode the 160-finger diode carries 160 times one unit's current.
+
+Poly resistors silent in .noise
+-------------------------------
+
+The body of the kit's res_xhigh_po is an expression, and ngspice gives such a resistor no thermal noise. The vth tap read 2.6 nV/√Hz at 1 kHz against 101.6 nV/√Hz for linear resistors of the same value, which matches 4kTR of the 0.94 MΩ tap (noise run at tt). Noise estimates take linear resistors of the same value in place of the divider.
+
+Threshold decoupling weak at 0.9 V
+----------------------------------
+
+The first vth decoupling was inverted pfets with the gate on vth and the channel on vdd. At 0.9 V and 0 C only 0.6 V of gate drive remained, and the ten devices gave 48 pF against 121 pF at tt, so a 25 fC comparator kick moved vth by 0.52 mV. The devices now work in accumulation (gate above its n-well). A third of them go from vth to vdd and two thirds from vth to vss, as the divider splits, so vth also starts near VDD/3 during the supply ramp. The twelve devices give 157, 161 and 167 pF at ss_cold, tt and ff_hot (AC runs at 10 kHz), and the kick falls to about 0.16 mV.
+
+Charge gates stall at ss_cold
+-----------------------------
+
+A transmission gate with an nfet_01v8 had only 0.6 V of gate drive at 0.9 V and 0 C. It read 8 MΩ at 0.3 V and passed about 3 nA, far below the 20 nA ramp current. Every transmission gate of the swap matrix now uses nfet_01v8_lvt W 0.42 µm, which reads 479 kΩ at 0.3 V and drops 10 mV at 20 nA. Its off leakage is 3.8 pA at ff_hot.
+
+Trim switch drop with the well on vdd
+-------------------------------------
+
+With the well of each trim switch on vdd, 0.2 V of reverse well bias at 0.9 V raised the switch threshold, and bit 4 dropped 75 mV at ss_cold. Each switch now has its well on its own source and the width doubles with the bit (0.5 to 8 µm). The worst drop is 28 mV.
+
+lvt switches leak
+-----------------
+
+A pfet_01v8_lvt of W 1 µm and L 0.35 µm leaks 256 nA at ff_hot, and still 450 pA at L 2 µm, far above a trim unit. The trim switches are standard pfet_01v8, under 1 pA off, and lvt pfets stay only in the reset logic pull-ups, at L 0.5 µm.
+
+Comparator load at ss_cold
+--------------------------
+
+With an nfet_01v8 load the comparator's diode sat at 0.61 V at ss_cold, which left the input device only 0.06 V and the comparator little gain. The load is nfet_01v8_lvt W 8 µm L 2 µm.
+
+Comparator tail short of its current
+------------------------------------
+
+Tail fingers of W 6 µm against a W 1 µm vpt reference gave 0.93 µA in place of 1.2 µA, through the narrow-width shift of the threshold. The tail is now 24 fingers of W 1 µm L 1 µm, the reference's own geometry.
+
+Firing level moved with vdd
+---------------------------
+
+A plain inverter after the comparator tripped near VDD/2, and with a comparator gain near 10 the firing level moved by 27 mV at tt and 91 mV at ff_hot with vdd. The inverter was replaced by a detector loaded with one vpt unit, which trips near the comparator's balance, and the firing level now stays within about ±5 mV.
+
+Pulse latch held at its midpoint
+--------------------------------
+
+In the two-oscillator bench the reset pulse latch sat at its unstable midpoint for 500 µs under the gear method with 200 ns steps, so rst rested at 0.3 V and slowed the other ramp. The latch was replaced by a timer node that the comparator empties and one vpt unit refills.
+
+Ramp-node capacitance from the comparator
+-----------------------------------------
+
+With sns on the diode side of the comparator, the input device ran in triode at low common mode and Cd reached 64 fF at tt (slope of the period with 0 and 1 pF added). sns was moved to the output side, whose channel follows the tail, and Cd fell to 22 fF.
+
+Oscillator firing before vth rises
+----------------------------------
+
+Until vth passes about 0.2 V after power-up the comparator fires continuously, and a bench that enabled the oscillators at 20 µs ran for 640 s. The benches enable the oscillators after vth has settled, as the controller does (1024 clocks after reset).
+
+Convert bench crash
+-------------------
+
+The convert bench crashed ngspice in its digital library at the first time point. The pin receiver had 25 analog inputs against 24 digital outputs. The receiver's input list was corrected to one node for each controller input.
+
+Toggle flip-flop lost and gained periods
+----------------------------------------
+
+The first output stage was a master-slave toggle flip-flop of transmission gates, so each output edge marked one period. In the whole macro at tt it toggled twice on some resets and not at all on others, and the convert bench never saw its window close. Four versions were tried: clocked from the slow reset pulse, from rst and rst_n, from a local clock pair, and from two non-overlapping phases built from rst and a delayed copy. The last still flipped between clock edges in ngspice, where a latch of minimum devices moved to its unstable midpoint across a long time step right after a comparator event (gear, 20 ns steps; backward Euler and a 5 ns step limit reduced but did not remove it). No bistable stage is now left in the output path. A one-shot gives a pulse of about 5 µs a period (a 0.52 pF node emptied by each reset and refilled by one vpt unit), and the controller counts rising edges. The level shifter passes the pulse at tt with one rising edge each period (own run of the ratio deck at tt, 400 µs, both oscillators).

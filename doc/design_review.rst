@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation, and a second set of cases was raised later against the plan and the specification. Each finding below gives the failing case, its severity, the fix taken or the reason for none, and the bench or run that covers it. Bench names are those of ``signoff/alswap.toml``; a finding whose cure belongs to a part not built yet names its row in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Comparator starves at 0.9 V, ss, 0 C: lvt \|Vt\| near 0.61 V leaves about 0.3 µA at a 0.3 V common mode, so the delay reaches 3% of Tref and the ratio at 5 pF reads 1.9% low.
+     - serious
+     - lvt input pair near W/L 150, well tied to its common source, tail with its own gate line (vpt) and Vdsat at or below 0.1 V.
+     - bench ``comparator`` at every corner, printing the tail current at the crossing and the delay as a share of the period.
+   * - R2
+     - Ramp-node capacitance of about 60 fF (160 mirror units, a wide reset switch, two charge gates) reads 5 pF about 312 after calibration.
+     - serious
+     - One cascode between mirror and ramp node, the reset switch on each capacitor chosen by the selects, minimum charge and sense gates, Cd at or below 12 fF.
+     - bench ``ratio_fit``: the pair at 2, 5 and 30 pF with Cd and td fitted, and the ramp's start voltage at 30 pF, ss_cold.
+   * - R3
+     - Untrimmed spread against the ±10% trim range: with the plan's first sizes, σ near 7.7% puts about one part in five out of range.
+     - serious
+     - About 900 µm² a mirror and 20 µm² an input device, σ at or below 2.8%.
+     - bench ``trim``, 30 fixed seeds at ss_cold (rows trim_in_range, trim_residual, trim_spread), on the schematic.
+   * - R4
+     - Non-monotonic trim at mid-scale: 125 pA weak-inversion units spread about 33%, so the 15 to 16 step is 1 ± 1.8 LSB and the residual reaches 0.87%.
+     - serious
+     - Trim units sized for σ at or below 0.2 LSB at mid-scale, and a search that compares the codes on both sides of its result. Completed together with the calibration search.
+     - not built yet: ``trim_monotonic`` in ``signoff/pending``.
+   * - R5
+     - An off trim unit leaks when vaon (1.6 V) is below vdd (1.8 V), by more than a unit at ff, 70 C.
+     - serious
+     - Every control from the controller is re-buffered by an inverter pair supplied from vdd inside the block it enters.
+     - bench ``crossing`` at ff_hot (vdd 1.8 V, 70 C) with the bits driven from 1.6 V, each bit toggled alone (rows ``crossing_leak`` and ``crossing_lsb``).
+   * - R6
+     - Calibration under a 10 mV/ms supply ramp keeps code 23 (5 pF reads about 307), and DA taken before the bias settles trims B low.
+     - serious
+     - Wait 1024 clocks after reset and after every enable or swap, discard the first period, bracket each DB between two DA and repeat a trial whose DA differ by more than 2 clocks. Completed together with the calibration search and the model.
+     - not built yet: ``calibration_drift`` in ``signoff/pending``.
+   * - R7
+     - A code found at 0.9 V is off by up to 0.7% per σ of comparator offset at 1.8 V.
+     - serious
+     - The chopped read, which swaps the oscillators at half the window. Built with the model.
+     - not built yet: ``chopped_read`` in ``signoff/pending``.
+   * - R8
+     - No wait is bounded: with vdd below the comparator's minimum, or a dip during a long window, busy stays high and err low for ever.
+     - serious
+     - A 12-bit clock counter bounds every wait for an oscillator edge. On expiry err rises, busy falls and the trim is marked invalid.
+     - bench ``logic``: cases that stop osc_a or osc_b during calibration and during a window.
+   * - R9
+     - Calibration quantisation: half a step (0.31%) plus one clock on DA and DB (0.21% at 960 clocks) exceeds the 0.4% of the read budget.
+     - moderate
+     - Kept in the read budget; the read still fits 8 counts if the other terms hold.
+     - model row read_5p, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - A code found at 1.8 V is used for a 30 pF read at 0.9 V, ss, 0 C. The fixed delays (-1.21% at 30 pF), Cd (-0.56%) and the trim residual (0.4%) already use about -2.2%, and the comparator offsets shift by up to 0.7% per sigma between the two supplies, so a two-sigma part reads near -3.6% against the 2.5% of the specification. No row sees it, because read_5p calibrates and reads at one corner and supply_ratio runs without mismatch.
+     - serious
+     - Not built yet. The controller's description carries the rule for the chopped read (the oscillators swap at half the window and the two halves add), and the model gets a case that calibrates at one supply limit and reads at the other.
+     - ``chopped_read`` in ``signoff/pending``.
+   * - S2
+     - Both comparators hang on one vth tap of about 0.9 MΩ. A reset of A drops the common source and well of A's pair by about 0.3 V and couples charge into vth through the threshold-side device. With 10 pF of decoupling vth dips 2.4 mV, and at 30 pF B's ramp (0.67 mV/µs) can fire up to 3.6 µs early on A's reset, so a ratio just above 15 locks to 15.00.
+     - serious
+     - vth is decoupled by twelve accumulation-mode pfets, about 160 pF at every corner, so a 25 fC kick moves it by about 0.16 mV.
+     - bench ``pair``: both oscillators on transistors with Cref and Cx for an ideal ratio of 15.06, printing the ratio and the largest vth step within 1 µs of an A reset (row ``vth_kick``).
+

@@ -1,0 +1,33 @@
+* cdc_core: both oscillators, the reference capacitor, the swap matrix and both trim arrays
+
+.subckt cdc_core vdd vss vpb vpt vth vcas cx en_a en_b s_acref s_acx s_bcref s_bcx t0 t1 t2 t3 t4 out_a out_b
+
+* oscillator a, its trim array pinned at code 16 so both ramp nodes carry the same structure
+xosc_a vdd vss vpb vpt vth vcas en_a isum_a chg_a sns_a rst_a out_a cdc_osc
+xtrim_a vdd vss vpb isum_a vss vss vss vss vdd cdc_trim
+
+* oscillator b with the searched trim
+xosc_b vdd vss vpb vpt vth vcas en_b isum_b chg_b sns_b rst_b out_b cdc_osc
+xtrim_b vdd vss vpb isum_b t0 t1 t2 t3 t4 cdc_trim
+
+* crossbar and reset switches
+xswap vdd vss chg_a sns_a rst_a chg_b sns_b rst_b cref cx s_acref s_acx s_bcref s_bcx cdc_swap
+
+* reference, 2.0 pF at tt: (31.5 + 0.15)^2 um2 at 2 fF/um2
+xcref cref vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+
+* estimated wire loads
+cw_cref cref vss 8f
+cw_cx cx vss 25f
+cw_chg_a chg_a vss 1.5f
+cw_sns_a sns_a vss 1.5f
+cw_chg_b chg_b vss 1.5f
+cw_sns_b sns_b vss 1.5f
+cw_isum_a isum_a vss 3f
+cw_isum_b isum_b vss 3f
+cw_rst_a rst_a vss 4f
+cw_rst_b rst_b vss 4f
+cw_out_a out_a vss 3f
+cw_out_b out_b vss 3f
+
+.ends cdc_core

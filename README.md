@@ -1,0 +1,63 @@
+# alswap-cdc
+
+alswap-cdc is a capacitance-to-digital converter hard macro on SKY130 for a harvested humidity and proximity sensor. It reads an off-chip sensor of 2 to 30 pF, pad included, against an on-chip 2 pF MIM reference, from an unregulated 0.9 to 1.8 V supply with no bandgap or regulator, over 0 to 70 C.
+
+Two matched ramp-and-reset oscillators charge the reference and the sensor with mirrored 20 nA currents to a threshold of VDD/3. The controller counts n reference periods inside a window of M sensor periods, so n = M·Cx/Cref, and the count does not depend on VDD, temperature or the absolute current. A swap matrix lets either oscillator charge either capacitor, so that at start-up each is timed on the reference against the 1 MHz clock and a 5-bit current trim on B is searched until the two agree.
+
+```
+ vdd ─┬─────────────┬──────────────────────────────┐
+      │             │                              │
+  cdc_bias ──vpb,vpt──► cdc_osc A ◄── cdc_trim (code 16)
+   start-up         │   comparator, reset pulse, output pulse
+      │   cdc_vth ──vth, vcas──► both oscillators  │
+      │             │                              │
+      │         cdc_osc B ◄── cdc_trim ◄── trim[4:0]
+      │             ║ ║  charge and sense lines    │
+      │         cdc_swap ── cref (cap_mim_m3_1, 2 pF)
+      │             ║  └─ cx pad (2 to 30 pF off chip)
+      │       out_a, out_b (vdd domain)            │
+      └──vnb──► cdc_ls ×2 ──► osc_a, osc_b (vaon domain)
+                                │
+              cdc_ctrl (SystemVerilog, vaon, clk 1 MHz)
+              counters, calibration search, enables, selects, trim
+```
+
+## Results
+
+RESULTS_TABLE
+
+Rows in `signoff/pending` are not met or not built yet, each with its reason; `make check` prints that list before it runs the sign-off.
+
+## Blocks
+
+| Block | Source | Function |
+|---|---|---|
+| cdc_bias | xschem/cdc_bias.sch | subthreshold beta multiplier in res_xhigh_po with a start-up leg; gate lines vpb (20 nA mirrors), vpt (comparator tails) and vnb (level shifters) |
+| cdc_vth | xschem/cdc_vth.sch | res_xhigh_po divider with taps at VDD/3 (vth) and VDD/4 (vcas), about 160 pF of accumulation-mode decoupling on vth |
+| cdc_osc | xschem/cdc_osc.sch | pfet_01v8_lvt mirror of 144 fingers (W 0.56 µm, L 10 µm a finger) behind one cascode, PMOS-input five-transistor comparator near 1.2 µA, reset pulse timer and an output pulse of about 5 µs a period |
+| cdc_trim | xschem/cdc_trim.sch | 31 mirror units in binary-weighted groups with standard-threshold switches, 0.625% a step |
+| cdc_swap | xschem/cdc_swap.sch | transmission-gate crossbar for the charge and sense lines, one reset switch on each capacitor |
+| cdc_ls | xschem/cdc_ls.sch | current-mode up-shifter into the always-on domain |
+| cdc_core | spice/cdc_core.spice | both oscillators, both trim arrays, the swap matrix and Cref, with estimated wire loads |
+| alswap_cdc | spice/alswap_cdc.spice | core, bias, threshold and level shifters |
+| cdc_ctrl | rtl/cdc_ctrl.sv | counters, conversion sequence, calibration search, time-outs (doc/controller.rst) |
+
+Every device in the oscillator domain has L of 0.35 µm or more, and no own subcircuit carries m=. Controls from the always-on domain pass an inverter pair supplied from vdd inside the block they enter.
+
+## Building and testing
+
+The test command is
+
+    make check
+
+It netlists the schematics with xschem, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. Other targets: `make logic` (the controller's Verilator bench and Icarus reset test alone), `make flow` (cdc_ctrl through the kit's OpenROAD flow).
+
+The project needs these tools, which it does not install: `signoff`, ngspice 45 with its XSPICE code models and the Icarus co-simulation library, xschem, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, and the SKY130 kit in `$PDK_ROOT`.
+
+`signoff` is the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in `signoff/pending`.
+
+## Documents
+
+- doc/controller.rst: the controller's ports, sequence and the parts not built yet
+- doc/design_review.rst: the review findings, their fixes and the runs that cover them
+- doc/design_notes.rst: design failures met, with cause and fix
