@@ -62,6 +62,8 @@ meas tran tb_start when v(xdut.xcore.rst_b)=0.9 rise=1 td=1m
 meas tran tb_stop when v(xdut.xcore.rst_b)=0.9 rise=3 td=1m
 let ratio_high = ((tb_stop - tb_start)/2)/((ta_stop - ta_start)/4)
 
+* the low-supply ratio stays in the first transient plot
+let ratio_low = tran1.ratio_low
 let ratio_shift_pct = 100*(ratio_high/ratio_low - 1)
 print ratio_low ratio_high ratio_shift_pct
 .endc

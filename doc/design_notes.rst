@@ -82,3 +82,18 @@ Toggle flip-flop lost and gained periods
 ----------------------------------------
 
 The first output stage was a master-slave toggle flip-flop of transmission gates, so each output edge marked one period. In the whole macro at tt it toggled twice on some resets and not at all on others, and the convert bench never saw its window close. Four versions were tried: clocked from the slow reset pulse, from rst and rst_n, from a local clock pair, and from two non-overlapping phases built from rst and a delayed copy. The last still flipped between clock edges in ngspice, where a latch of minimum devices moved to its unstable midpoint across a long time step right after a comparator event (gear, 20 ns steps; backward Euler and a 5 ns step limit reduced but did not remove it). No bistable stage is now left in the output path. A one-shot gives a pulse of about 5 µs a period (a 0.52 pF node emptied by each reset and refilled by one vpt unit), and the controller counts rising edges. The level shifter passes the pulse at tt with one rising edge each period (own run of the ratio deck at tt, 400 µs, both oscillators).
+
+Comparator gate charge on the ramp
+----------------------------------
+
+With sns on the output side of the comparator, the mirror limited the sns device's current, so it sat in triode and the tail followed vth, not sns. Its whole gate capacitance then moved with the ramp and loaded it by 50 to 110 fF, and Tx/Tref at 5 pF read 5.1% low at tt. sns now drives the diode side, the pair is W 14 µm L 1.4 µm (19.6 µm² a device, the same area, 3.1 mV offset sigma from the kit's A_VT) and the nfet load W 32 µm L 0.5 µm, so the sns device leaves triode early. The charge drawn per ramp fell from 29 fC to about 3 fC at tt (own runs of the ratio deck).
+
+Reset switch injection on Cref
+------------------------------
+
+One W 24 µm reset switch with a 5 ns gate edge on both capacitors pushed the Cref ramp 13 mV below ground at turn-off. The Cref switch is now W 2 µm, and both switches turn off slowly through weak last pull-downs (L 12 µm on Cref, L 6 µm on cx), so the channel charge drains to ground while the switch still conducts. The start fell to about -1 mV on Cref and -2.3 mV on 5 pF at tt, and Tx/Tref at 5 pF moved from -4.4% to -1.6% (own runs of the ratio deck at tt).
+
+Reset pulse long at ss_cold
+---------------------------
+
+After the comparator change the reset pulse grew to 448 ns at ss_cold, mostly the 50 nA recharge of the pulse timer. The timer is refilled by two vpt units (100 nA), and the pulse is 246, 187 and 123 ns at ss_cold, tt and ff_hot, while 30 pF still resets to within 0.01% of vth (comparator deck at each corner).

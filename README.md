@@ -24,7 +24,26 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-RESULTS_TABLE
+Figures of the schematic in ngspice, with the controller in co-simulation where named. "signoff run of the clean clone" is `bash .ci/run` on a fresh clone of the first commit, read while it was still running; "deck copy" is an own run of the named deck with the corner's models added. No figure comes from an extracted layout, because the core is not drawn yet.
+
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| convert_tt, convert_corners: code minus 16 Cx/Cref (code) | ±1.5 counts (tt), ±2 | +0.03 (40) | -0.65 (35) | -0.16 (45) | signoff run of the clean clone, convert |
+| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -0.62% | -0.66% | -0.85% | signoff run of the clean clone, ratio |
+| ratio_2p, ratio_30p (project rows) | ±2.5% | +1.57%, -2.01% | +1.99%, -2.31% | +1.04%, -2.01% | deck copy of ratio_fit at each corner |
+| node_capacitance (project row, pending) | 12 fF | 58 fF | 62 fF | 54 fF | deck copy of ratio_fit at each corner |
+| comparator_delay | 0.8% of Tref at ss_cold | 0.20% | 0.60% | 0.19% | deck copy of comparator at each corner |
+| reset_residual at 30 pF | ±0.01% of vth | 0.0023% | -0.0009% | 0.0035% | deck copy of comparator at each corner |
+| vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV | 0.059 mV | 0.126 mV | deck copy of pair at each corner |
+| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 of 30 in range, residual -0.245% to +0.236%, spread sigma 2.46% | | signoff run of the clean clone, trim |
+| bias_startup | 200 µs | 64.9 µs | 73.4 µs | 48.8 µs | startup deck through signoff sim |
+| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 0.92 pA, 0.997 | crossing deck through signoff sim |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic bench through signoff sim |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.97 ns, 0.161 ns, 0 | | | flow/run.sh on the controller as it was before its edge detectors took rising edges only |
+| supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.35% | | | deck copy of supply with its corrected last lines (the clean-clone run read the same periods but its figure line failed) |
+| power at 1.8 V, 10 pF | 12 µW | not yet measured | | | |
+
+The model rows (read_5p, sndr, sndr_stretch, model_agreement) have no bench yet and stand in `signoff/pending`.
 
 Rows in `signoff/pending` are not met or not built yet, each with its reason; `make check` prints that list before it runs the sign-off.
 
