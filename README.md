@@ -32,14 +32,14 @@ Figures of the schematic in ngspice, with the controller in co-simulation where 
 | ratio_5p: Tx/Tref at 5 pF | ±1.5% | -0.62% | -0.66% | -0.85% | signoff run of the clean clone, ratio |
 | ratio_2p, ratio_30p (project rows) | ±2.5% | +1.57%, -2.01% | +1.99%, -2.31% | +1.04%, -2.01% | deck copy of ratio_fit at each corner |
 | node_capacitance (project row, pending) | 12 fF | 58 fF | 62 fF | 54 fF | deck copy of ratio_fit at each corner |
-| comparator_delay | 0.8% of Tref at ss_cold | 0.20% | 0.60% | 0.19% | deck copy of comparator at each corner |
-| reset_residual at 30 pF | ±0.01% of vth | 0.0023% | -0.0009% | 0.0035% | deck copy of comparator at each corner |
-| vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV | 0.059 mV | 0.126 mV | deck copy of pair at each corner |
+| comparator_delay | 0.8% of Tref at ss_cold | 0.23% | 0.57% | 0.13% | signoff run of the clean clone, comparator |
+| reset_residual at 30 pF (pending at tt) | ±0.01% of vth | -0.030% | +0.0013% | -0.0056% | signoff run of the clean clone, comparator |
+| vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV | 0.060 mV | 0.126 mV | signoff run of the clean clone, pair |
 | trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 of 30 in range, residual -0.245% to +0.236%, spread sigma 2.46% | | signoff run of the clean clone, trim |
 | bias_startup | 200 µs | 64.9 µs | 73.4 µs | 48.8 µs | startup deck through signoff sim |
 | crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 0.92 pA, 0.997 | crossing deck through signoff sim |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic bench through signoff sim |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.97 ns, 0.161 ns, 0 | | | flow/run.sh on the controller as it was before its edge detectors took rising edges only |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.36 ns, 0.159 ns, 0 | | | signoff run of the clean clone, flow |
 | supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.35% | | | deck copy of supply with its corrected last lines (the clean-clone run read the same periods but its figure line failed) |
 | power at 1.8 V, 10 pF | 12 µW | not yet measured | | | |
 
