@@ -39,7 +39,7 @@ Figures of the schematic in ngspice, with the controller in co-simulation where 
 | bias_startup | 200 µs | 64.9 µs | 73.4 µs | 48.8 µs | startup deck through signoff sim |
 | crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 0.92 pA, 0.997 | crossing deck through signoff sim |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic bench through signoff sim |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.36 ns, 0.159 ns, 0 | | | signoff run of the clean clone, flow (violations from the earlier flow/run.sh run) |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.36 ns, 0.159 ns, no figure (pending) | | | signoff run of the clean clone, flow |
 | supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.35% | | | deck copy of supply with its corrected last lines (the clean-clone run read the same periods but its figure line failed) |
 | power at 1.8 V, 10 pF | 12 µW | not yet measured | | | |
 
