@@ -39,9 +39,11 @@ cosc_b osc_b 0 5f
 * The 30 pF ramp from power-up ends near 0.7 ms at every corner, so its first reset is the one checked.
 .save v(vdd) v(xdut.vth) v(xdut.xcore.cref) v(xdut.xcore.rst_a) v(cx) v(xdut.xcore.rst_b)
 .save @m.xdut.xcore.xosc_a.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
-.tran 50n 0.9m 0 250n
+* The residual is a few tens of microvolts, which longer steps move by as much again.
+.tran 20n 0.9m 0 20n
 
 .control
+set num_threads=1
 run
 let half = vdd[length(vdd) - 1]/2
 

@@ -42,9 +42,10 @@ cosc_a osc_a 0 5f
 cosc_b osc_b 0 5f
 
 .save v(vdd) v(xdut.vth) v(xdut.xcore.rst_a) v(xdut.xcore.rst_b)
-.tran 50n {start_b + 3.15*period_b} 0 250n
+.tran 50n {start_b + 3.15*period_b} 0 100n
 
 .control
+set num_threads=1
 let cref_total = @c.xdut.xcore.xcref.c1[capacitance] + @c.xdut.xcore.cw_cref[capacitance]
 let sensor = 15.03*cref_total - @c.xdut.xcore.cw_cx[capacitance]
 alter csensor = $&sensor

@@ -39,12 +39,26 @@ xdut vdd vaon 0 cx en_a en_b s_acref s_acx s_bcref s_bcx t0 t1 t2 t3 t4 osc_a os
 cosc_a osc_a 0 5f
 cosc_b osc_b 0 5f
 
-.save v(xdut.xcore.rst_b) i(vvdd)
-.tran 20n {settle + 3*cx*vdd/3/16n}
+.save v(vdd) v(vaon) v(xdut.xcore.rst_b) i(vvdd) i(vvaon)
+.tran 50n {settle + 3*cx*vdd/3/16n} 0 250n
 
-* one whole period of b, a few of a
-.meas tran tb_start when v(xdut.xcore.rst_b)={vdd/2} rise=1 td={settle}
-.meas tran tb_stop when v(xdut.xcore.rst_b)={vdd/2} rise=2 td={settle}
-.meas tran ivdd avg i(vvdd) from=tb_start to=tb_stop
-.meas tran power_uw param='-ivdd*vdd*1e6'
+.control
+set num_threads=1
+run
+let half = v(vdd)[length(v(vdd))-1]/2
+
+* one period of b on 10 pF after the settle time
+meas tran tb_start when v(xdut.xcore.rst_b)=$&half rise=1 td=1m
+meas tran tb_stop when v(xdut.xcore.rst_b)=$&half rise=2 td=1m
+meas tran ivdd avg i(vvdd) from=$&tb_start to=$&tb_stop
+meas tran ivaon avg i(vvaon) from=$&tb_start to=$&tb_stop
+
+* the level shifters' vaon branches are part of the macro, the controller is not
+let vaon_level = v(vaon)[length(v(vaon))-1]
+let core_uw = -ivdd*half*2*1e6
+let shifter_uw = -ivaon*vaon_level*1e6
+let power_uw = core_uw + shifter_uw
+let period_us = (tb_stop - tb_start)*1e6
+print power_uw core_uw shifter_uw period_us
+.endc
 .end

@@ -42,7 +42,10 @@ cosc_b osc_b 0 5f
 .save v(xdut.xcore.rst_a) v(xdut.xcore.rst_b)
 
 .control
+set num_threads=1
 * vth settles for 1 ms: its decoupling goes to vdd
+
+* 20 ns steps: at 100 ns the 1.8 V ratio moves by 0.1%
 
 * low supply
 tran 20n 1400u

@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CODES = (0, 16, 31)
 SKIPPED = 1
-TIMED = 4
+TIMED = 2
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -18,9 +18,9 @@ class BenchError(Exception):
 
 
 def phases(vdd):
-    """(name, start, stop, controls) in seconds; a phase lasts eight slow periods."""
+    """(name, start, stop, controls) in seconds; a phase lasts five slow periods."""
     slow_period = 2e-12 * vdd / 3 / 12e-9
-    length = (SKIPPED + TIMED + 3) * slow_period
+    length = (SKIPPED + TIMED + 2) * slow_period
     start = 1e-3
     found = [("a", start, start + length, {"en_a": 1, "s_acref": 1, "code": 16})]
     for code in CODES:
@@ -65,13 +65,13 @@ def deck(header, netlist, vdd, vaon):
         "cosc_a osc_a 0 5f",
         "cosc_b osc_b 0 5f",
         ".save v(xdut.xcore.rst_a) v(xdut.xcore.rst_b)",
-        f".tran 20n {steps[-1][2]:.9g}",
+        f".tran 50n {steps[-1][2]:.9g} 0 100n",
     ]
     for name, begin, _, _ in steps:
         node = "rst_a" if name == "a" else "rst_b"
         for edge in (SKIPPED + 1, SKIPPED + 1 + TIMED):
             lines.append(f".meas tran {name}_edge{edge} when v(xdut.xcore.{node})={half:.6g} rise={edge} td={begin:.9g}")
-    return "\n".join(lines + [".end", ""])
+    return "\n".join(lines + [".control", "set num_threads=1", "run", ".endc", ".end", ""])
 
 
 def periods(log, vdd):

@@ -97,3 +97,23 @@ Reset pulse long at ss_cold
 ---------------------------
 
 After the comparator change the reset pulse grew to 448 ns at ss_cold, mostly the 50 nA recharge of the pulse timer. The timer is refilled by two vpt units (100 nA), and the pulse is 246, 187 and 123 ns at ss_cold, tt and ff_hot, while 30 pF still resets to within 0.01% of vth (comparator deck at each corner).
+
+Power bench gave no figure
+--------------------------
+
+The power deck took its averaging window from two earlier ``.meas`` results inside the netlist, which ngspice cannot substitute there, so every run stopped with a fatal error and the row had no value. The window and the averages are now measured in the control section. The deck also adds the level shifters' current from vaon, because they belong to the macro and not to the controller.
+
+Routing violations not read
+---------------------------
+
+flow/run.sh looked for a number at the end of the line ``Number of violations = 0.``, which ends in a period, so the clean-clone run found no count. The script now takes the number after the equals sign of the last such line, and the count of entries in the final DRC report where that is larger.
+
+Sign-off run over 40 minutes
+----------------------------
+
+The sign-off starts benches in the order of the specification's rows, so the 2, 5 and 30 pF fit, a bench of its own in the project's configuration, started last and ran up to 31 minutes at ss_cold, against the 30-minute limit on one run. Three converters shared one transient, so each time step was taken by all three. The fit now lives in the ratio bench, which starts first, and the 2 and 5 pF pairs are switched off at 1.5 ms, after their last measured reset, so the rest of the 30 pF ramp runs alone, and the fit took 12 to 15 minutes a corner (sign-off run of the working tree). The trim bench times two periods in each phase instead of four, because the periods of a noise-free transient need no averaging.
+
+Figures that moved with the time step
+-------------------------------------
+
+A deck given ``.tran 20n`` with no maximum step is held to 20 ns steps over the whole run, which made the trim bench take nearly 8 minutes a sample. Decks that set a 250 ns maximum ran fast but moved small figures: at tt the 30 pF start voltage read -0.030% of vth at 250 ns, -0.012% at 100 ns, +0.0027% at 20 ns and +0.0085% at 10 ns, and one trim sample's residual moved by 0.06%. The trim and pair benches now take at most 100 ns, at which the trim sample reads the same as at 20 ns. The supply bench keeps 20 ns, because its 1.8 V ratio still moved by 0.1% between 20 and 100 ns (the shift read +0.35% at 20 ns and +0.32% at 10 ns). The comparator bench, whose reset residual sits near 40 µV, takes 20 ns. The three-converter ratio bench keeps 250 ns, at which its 5 pF error lies within 0.05% of the former single-converter deck's 20 ns run at each corner (sign-off runs of both decks). The other figures come from own runs through ``signoff sim``.

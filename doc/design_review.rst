@@ -24,7 +24,7 @@ First review
      - Ramp-node capacitance of about 60 fF (160 mirror units, a wide reset switch, two charge gates) reads 5 pF about 312 after calibration.
      - serious
      - One cascode between mirror and ramp node, the reset switch on each capacitor chosen by the selects, minimum charge and sense gates, Cd at or below 12 fF.
-     - bench ``ratio_fit``: the pair at 2, 5 and 30 pF with Cd and td fitted, and the ramp's start voltage at 30 pF, ss_cold.
+     - bench ``ratio``: the pair at 2, 5 and 30 pF with Cd and td fitted (rows ratio_5p, ratio_2p, ratio_30p, node_capacitance), and bench ``comparator``: the ramp's start voltage at 30 pF at every corner (row reset_residual).
    * - R3
      - Untrimmed spread against the ±10% trim range: with the plan's first sizes, σ near 7.7% puts about one part in five out of range.
      - serious

@@ -28,6 +28,12 @@ STA_RESULTS=$results STA_LIBS=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib \
 }
 grep -E '^(setup|hold)_slack_ns = ' "$work/sta.log"
 
-violations=$(grep -E 'Number of violations = [0-9]+' "$logs/5_2_route.log" | tail -1 | grep -oE '[0-9]+$' || true)
+# the router prints "[INFO DRT-0199]   Number of violations = N." after each iteration;
+# the last one is the final count, and the final DRC report lists each one left
+drc=$work/reports/sky130hd/cdc_ctrl/base/5_route_drc.rpt
+[ -f "$drc" ] || { echo "missing $drc" >&2; exit 1; }
+violations=$(grep -oE 'Number of violations = [0-9]+' "$logs/5_2_route.log" | tail -1 | grep -oE '[0-9]+$' || true)
 [ -n "$violations" ] || { echo "no violation count in 5_2_route.log" >&2; exit 1; }
+listed=$(grep -ciE 'violation type' "$drc" || true)
+if [ "$listed" -gt "$violations" ]; then violations=$listed; fi
 echo "route_violations = $violations"
