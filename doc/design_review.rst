@@ -82,5 +82,5 @@ Second review
      - Both comparators hang on one vth tap of about 0.9 MΩ. A reset of A drops the common source and well of A's pair by about 0.3 V and couples charge into vth through the threshold-side device. With 10 pF of decoupling vth dips 2.4 mV, and at 30 pF B's ramp (0.67 mV/µs) can fire up to 3.6 µs early on A's reset, so a ratio just above 15 locks to 15.00.
      - serious
      - vth is decoupled by twelve accumulation-mode pfets, about 160 pF at every corner, so a 25 fC kick moves it by about 0.16 mV.
-     - bench ``pair``: both oscillators on transistors with Cref and Cx for an ideal ratio of 15.06, printing the ratio and the largest vth step within 1 µs of an A reset (row ``vth_kick``).
+     - bench ``pair``: both oscillators on transistors with Cref and Cx for an ideal ratio of 15.03, printing the ratio and the largest vth step within 1 µs of an A reset (row ``vth_kick``).
 

@@ -24,24 +24,24 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic in ngspice, with the controller in co-simulation where named. "signoff run of the clean clone" is `bash .ci/run` on a fresh clone of the first commit, read while it was still running; "deck copy" is an own run of the named deck with the corner's models added. No figure comes from an extracted layout, because the core is not drawn yet.
+Figures of the schematic in ngspice, with the controller in co-simulation where named, all from the sign-off run of `bash .ci/run` on a clean clone of the commit that set the present benches (21 minutes on 8 cores). No figure comes from an extracted layout, because the core is not drawn yet.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| convert_tt, convert_corners: code minus 16 Cx/Cref (code) | ±1.5 counts (tt), ±2 | +0.03 (40) | -0.65 (35) | -0.16 (45) | signoff run of the clean clone, convert |
-| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -0.62% | -0.66% | -0.85% | signoff run of the clean clone, ratio |
-| ratio_2p, ratio_30p (project rows) | ±2.5% | +1.57%, -2.01% | +1.99%, -2.31% | +1.04%, -2.01% | deck copy of ratio_fit at each corner |
-| node_capacitance (project row, pending) | 12 fF | 58 fF | 62 fF | 54 fF | deck copy of ratio_fit at each corner |
-| comparator_delay | 0.8% of Tref at ss_cold | 0.23% | 0.57% | 0.13% | signoff run of the clean clone, comparator |
-| reset_residual at 30 pF (pending at tt) | ±0.01% of vth | -0.030% | +0.0013% | -0.0056% | signoff run of the clean clone, comparator |
-| vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV | 0.060 mV | 0.126 mV | signoff run of the clean clone, pair |
-| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 of 30 in range, residual -0.245% to +0.236%, spread sigma 2.46% | | signoff run of the clean clone, trim |
-| bias_startup | 200 µs | 64.9 µs | 73.4 µs | 48.8 µs | startup deck through signoff sim |
-| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 0.92 pA, 0.997 | crossing deck through signoff sim |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic bench through signoff sim |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.36 ns, 0.159 ns, no figure (pending) | | | signoff run of the clean clone, flow |
-| supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.35% | | | deck copy of supply with its corrected last lines (the clean-clone run read the same periods but its figure line failed) |
-| power at 1.8 V, 10 pF | 12 µW | not yet measured | | | |
+| convert_tt, convert_corners: code minus 16 Cx/Cref (code) | ±1.5 counts (tt), ±2 | +0.03 (40) | -0.65 (35) | -0.16 (45) | convert |
+| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -0.62% | -0.67% | -0.81% | ratio |
+| ratio_2p, ratio_30p (project rows) | ±2.5% | +1.56%, -1.98% | +2.03%, -2.28% | +1.17%, -2.02% | ratio |
+| node_capacitance (project row, pending) | 12 fF | 58.8 fF | 62.4 fF | 57.2 fF | ratio |
+| comparator_delay (row at ss_cold) | 0.8% of Tref | 0.24% | 0.59% | 0.19% | comparator |
+| reset_residual at 30 pF (project row, pending) | ±0.01% of vth | +0.0027% | +0.0061% | -0.015% | comparator |
+| vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV | 0.060 mV | 0.126 mV | pair |
+| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 of 30 in range, residual -0.256% to +0.255%, spread sigma 2.50% | | trim |
+| bias_startup | 200 µs | 65.0 µs | 73.5 µs | 48.7 µs | startup |
+| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 0.92 pA, 0.997 | crossing |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.36 ns, 0.159 ns, 0 | | | flow |
+| supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.35% | | | supply |
+| power at 1.8 V, 10 pF | 12 µW | 5.78 µW (5.70 core, 0.08 level shifters) | | | power |
 
 The model rows (read_5p, sndr, sndr_stretch, model_agreement) have no bench yet and stand in `signoff/pending`.
 
