@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist cosim logic flow schematics test check clean
+.PHONY: all netlist cosim logic flow test check clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim test
@@ -43,10 +43,3 @@ check: all
 
 clean:
 	rm -rf build
-
-# schematics drawn by script; run after changing a script, then commit the .sch
-schematics:
-	python3 tools/schematics/draw_bias.py xschem/cdc_bias.sch 122 2.2
-	python3 tools/schematics/draw_vth.py xschem/cdc_vth.sch 48
-	python3 tools/schematics/gen_osc.py tools/schematics/osc.txt xschem/cdc_osc.sch
-	python3 tools/schematics/draw_trim_swap.py xschem
