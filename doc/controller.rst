@@ -17,13 +17,13 @@ Ports
      - 1 MHz clock, asynchronous reset (low active)
    * - start
      - input
-     - one conversion, ignored while busy
+     - one conversion on each rising edge, ignored while busy
    * - preset[11:0]
      - input
      - M, the window in sensor periods; 0 is refused with err set
    * - trim_load, trim_in[4:0]
      - input
-     - takes trim_in as the code in use and ends or skips the search
+     - takes trim_in as the code in use and ends or skips the search; ignored while a conversion runs
    * - recal
      - input
      - runs the calibration again, after a conversion in progress
@@ -68,12 +68,12 @@ Routes
 Conversion
 ----------
 
-A start with a nonzero preset and a valid trim code sets the conversion route. After eight clocks that flush the synchronisers, the first B edge is discarded, the next opens the window, and every later B edge decrements the down counter preset to M. The up counter counts A edges while the window is open. An A edge in the closing cycle is counted, one in the opening cycle is not. When the down counter reaches zero, count takes the up counter, done rises and the route is switched off. An up counter that would pass 4095 ends the conversion with err.
+A rising edge of start with a nonzero preset and a valid trim code sets the conversion route. A host that holds start high gets one conversion. After eight clocks that flush the synchronisers, the first B edge is discarded, the next opens the window, and every later B edge decrements the down counter preset to M. The up counter counts A edges while the window is open. An A edge in the closing cycle is counted, one in the opening cycle is not. When the down counter reaches zero, count takes the up counter, done rises and the route is switched off. An up counter that would pass 4095 ends the conversion with err.
 
 Calibration
 -----------
 
-Calibration runs 1024 clocks after rst_n is released, on recal, and on a start while the code is invalid. Each measurement waits 1024 clocks after its route is set, discards the first period and times 32 periods in clocks. A on Cref is timed once (DA). B on Cref is timed at each trial code of a five-step binary search from the top bit (DB), and a bit is kept where DB is longer than DA, because a longer period means too little current in B. trim_load ends a search at once and keeps trim_in.
+Calibration runs 1024 clocks after rst_n is released, on recal, and on a start while the code is invalid. Each measurement waits 1024 clocks after its route is set, discards the first period and times 32 periods in clocks. A on Cref is timed once (DA). B on Cref is timed at each trial code of a five-step binary search from the top bit (DB), and a bit is kept where DB is longer than DA, because a longer period means too little current in B. trim_load ends a search at once and keeps trim_in. It is taken only while the controller is idle or calibrating, so a code cannot change inside a window. A load asked for during a conversion must be held until busy falls.
 
 Every wait for an oscillator edge is bounded by a 12-bit clock counter. When 4095 clocks pass without the awaited edge, err rises, busy falls, the route is switched off and the code is marked invalid, so the next start calibrates first.
 

@@ -63,6 +63,7 @@ module cdc_ctrl (
   logic        trim_valid;
   logic        recal_pending;
   logic        convert_pending;
+  logic        start_before;
 
   assign {en_a, en_b, sel_acref, sel_acx, sel_bcref, sel_bcx} = route;
 
@@ -103,10 +104,16 @@ module cdc_ctrl (
   end
 
   wire edge_measured = measure_b ? edge_b : edge_a;
-  wire trim_ok = trim_valid || trim_load;
-  wire recal_wanted = (recal || recal_pending) && !trim_load;
+
+  // a conversion starts on a rising edge of start, so a host that holds it gets one
+  wire start_rise = start && !start_before;
   wire in_calibration = (state == POWER_UP) || (state == SETTLE) || calibrating
                         || (state == DECIDE);
+
+  // trim_in is taken only while no conversion runs, so a window keeps one code
+  wire trim_taken = trim_load && ((state == IDLE) || in_calibration);
+  wire trim_ok = trim_valid || trim_taken;
+  wire recal_wanted = (recal || recal_pending) && !trim_taken;
 
   wire [11:0] up_next = up + 12'd1;
   wire        up_full = edge_a && (up == 12'hfff);
@@ -132,15 +139,17 @@ module cdc_ctrl (
       trim_valid      <= 1'b0;
       recal_pending   <= 1'b0;
       convert_pending <= 1'b0;
+      start_before    <= 1'b0;
       busy            <= 1'b1;
       done            <= 1'b0;
       err             <= 1'b0;
     end else begin
+      start_before <= start;
       if (recal) recal_pending <= 1'b1;
 
       case (state)
         IDLE: begin
-          if (convert_pending || (start && preset != '0)) begin
+          if (convert_pending || (start_rise && preset != '0)) begin
             if (!convert_pending) begin
               down <= preset;
               done <= 1'b0;
@@ -160,7 +169,7 @@ module cdc_ctrl (
               delay <= '0;
               state <= SETTLE;
             end
-          end else if (start) begin
+          end else if (start_rise) begin
             done <= 1'b0;
             err  <= 1'b1;
           end else if (recal_wanted) begin
@@ -290,7 +299,7 @@ module cdc_ctrl (
         state <= IDLE;
       end
 
-      if (trim_load) begin
+      if (trim_taken) begin
         trim <= trim_in;
         trim_valid <= 1'b1;
         recal_pending <= 1'b0;

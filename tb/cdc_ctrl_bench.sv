@@ -395,6 +395,42 @@ module cdc_ctrl_bench;
     cycles(2);
     search_abort = 1'b0;
 
+    // trim_load inside a window is not taken, so the window keeps one code
+    begin
+      logic [4:0] code_before;
+      code_before = trim;
+      cx_over_cref = 4.0;
+      pulse_start(40);
+      first_route(20, seen);
+      check(seen == ROUTE_CONVERT, "no conversion before the trim_load case");
+      cycles(3000);
+      @(negedge clk);
+      trim_load = 1'b1;
+      trim_in = code_before ^ 5'b00101;
+      @(negedge clk);
+      trim_load = 1'b0;
+      check(busy && trim == code_before, "trim_load changed the code inside a window");
+      wait_not_busy(CALIBRATION_BOUND, finished);
+      check(finished && done && !err, "conversion with a trim_load inside failed");
+      check(trim == code_before, "trim_load inside a window was taken afterwards");
+      if (count != 12'(expected_count(40)))
+        fail($sformatf("trim_load inside a window: count %0d, reference %0d", count,
+                       expected_count(40)));
+    end
+
+    // start held high gives exactly one conversion
+    cx_over_cref = 1.5;
+    @(negedge clk);
+    preset = 12'd8;
+    start = 1'b1;
+    wait_not_busy(CALIBRATION_BOUND, finished);
+    check(finished && done && !err, "conversion with start held high failed");
+    first_route(3000, seen);
+    check(seen == ROUTE_OFF && !busy && done, "start held high started a second conversion");
+    @(negedge clk);
+    start = 1'b0;
+    conversion(8, 1.5, "m 8 after start was held");
+
     // time-outs
     b_current_factor = 1.0;
     pulse_recal();
