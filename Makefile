@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist cosim logic flow test check clean
+.PHONY: all netlist cosim logic flow test trim-sweep check clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim test
@@ -33,6 +33,10 @@ flow:
 
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+# every trim code over 30 mismatch seeds at ss_cold, kept out of check for its length
+trim-sweep: netlist
+	$(PYTHON) benches/trim_sweep.py --corner ss_cold --seeds 30 --jobs 3 --out doc/results/trim_sweep.csv
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
