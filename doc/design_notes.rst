@@ -117,3 +117,18 @@ Figures that moved with the time step
 -------------------------------------
 
 A deck given ``.tran 20n`` with no maximum step is held to 20 ns steps over the whole run, which made the trim bench take nearly 8 minutes a sample. Decks that set a 250 ns maximum ran fast but moved small figures: at tt the 30 pF start voltage read -0.030% of vth at 250 ns, -0.012% at 100 ns, +0.0027% at 20 ns and +0.0085% at 10 ns, and one trim sample's residual moved by 0.06%. The trim and pair benches now take at most 100 ns, at which the trim sample reads the same as at 20 ns. The supply bench keeps 20 ns, because its 1.8 V ratio still moved by 0.1% between 20 and 100 ns (the shift read +0.35% at 20 ns and +0.32% at 10 ns). The comparator bench, whose reset residual sits near 40 µV, takes 20 ns. The three-converter ratio bench keeps 250 ns, at which its 5 pF error lies within 0.05% of the former single-converter deck's 20 ns run at each corner (sign-off runs of both decks). The other figures come from own runs through ``signoff sim``.
+
+Trim steps spread by half an LSB at mid-scale
+---------------------------------------------
+
+The first trim array added binary groups of 1, 2, 4, 8 and 16 mirror units, so the step from code 15 to 16 took 16 units against 15 others. The trim sweep (``make trim-sweep``, run on the first cut's binary array, ss_cold, 30 seeds) gave that step a sigma of 0.50 LSB, and one seed stepped by only 0.06 LSB. One W 0.56 L 10 unit spreads about 10% in the kit's mismatch model at ss, 0 C (17% by the hand figure from A_VT), and a binary step adds up 31 of them. The array is now thermometer-coded: a row and column decoder supplied from vdd turns on units 0 to code−1, so every step switches one unit and the trim is monotonic whatever the mismatch. The same sweep gives a step sigma of 0.093 LSB from 15 to 16 and 0.127 LSB at most, a worst step of 1.36 LSB, and a residual at the best code of −0.25% to +0.25% (doc/results/trim_sweep.csv).
+
+Leak of 31 off switches
+-----------------------
+
+With one W 0.5 L 0.35 switch for each unit, the crossing bench read 11.4 pA of trim current at code 0 at ff_hot against the 12.5 pA row, where the five binary switches had read 0.92 pA (signoff sim of the crossing bench at ff_hot). Narrow short switches leak more for their width. The switches are now L 0.5, which reads 2.6 pA. The on drop stays 5 to 7 mV at ss_cold, and the step of bit 0 reads 0.9997 units there.
+
+Start-up row blind to a dead bias
+---------------------------------
+
+The start-up bench took the settle time against whatever current the loop ended at, so a bias without its start-up pull-down, resting at 1.25 pA at ss_cold, read 0.06 µs and passed. The bench now runs the whole analog macro with its oscillators off, so the bias carries every gate on vpb, vpt and vnb, and a final current outside 10 to 40 nA counts as never settled (the whole 1500 µs run). The planted fault dead_bias removes the pull-down and reads 1500 µs at ss_cold (signoff sim of the startup bench on a patched copy). On the clean tree the settle time is 92.0, 103.1 and 72.1 µs at tt, ss_cold and ff_hot, against 65.0, 73.5 and 48.7 µs with the former single test mirror, and the pull-down carries 0.08, 0.007 and 1.8 pA once the loop runs (signoff sim at each corner).

@@ -33,8 +33,8 @@ First review
    * - R4
      - Non-monotonic trim at mid-scale: 125 pA weak-inversion units spread about 33%, so the 15 to 16 step is 1 ± 1.8 LSB and the residual reaches 0.87%.
      - serious
-     - Trim units sized for σ at or below 0.2 LSB at mid-scale, and a search that compares the codes on both sides of its result. Completed together with the calibration search.
-     - not built yet: ``trim_monotonic`` in ``signoff/pending``.
+     - The trim is thermometer-coded, so every step switches one mirror unit of about 10% sigma (kit's model at ss, 0 C), and it is monotonic by construction. The search that compares the codes on both sides of its result is completed together with the calibration search.
+     - ``make trim-sweep``: all 32 codes over 30 seeds at ss_cold, recording the worst step, the step spread and the residual at the best code (doc/results/trim_sweep.csv). The search: ``trim_monotonic`` in ``signoff/pending``.
    * - R5
      - An off trim unit leaks when vaon (1.6 V) is below vdd (1.8 V), by more than a unit at ff, 70 C.
      - serious
@@ -84,3 +84,26 @@ Second review
      - vth is decoupled by twelve accumulation-mode pfets, about 160 pF at every corner, so a 25 fC kick moves it by about 0.16 mV.
      - bench ``pair``: both oscillators on transistors with Cref and Cx for an ideal ratio of 15.03, printing the ratio and the largest vth step within 1 µs of an A reset (row ``vth_kick``).
 
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The start-up row passes with a dead bias: with the start-up pull-down removed from cdc_bias, the loop rests at 1.25 pA at ss_cold and the settle time reads 0.06 µs.
+     - serious
+     - The startup bench runs the whole analog macro with its oscillators off, judges the final current of both ramps against 10 to 40 nA (outside reads as the whole run), and prints the pull-down's own current.
+     - bench ``startup`` at every corner (row ``bias_startup``), and the planted fault ``dead_bias``, which must fail that row.
+   * - D7
+     - Trim units are single 5.6 µm² devices, so a binary step from 15 to 16 spreads about 1 LSB by the hand figure from A_VT (0.50 LSB in the kit's model).
+     - serious
+     - Thermometer-coded trim, one mirror unit a step.
+     - ``make trim-sweep`` at ss_cold (doc/results/trim_sweep.csv), and bench ``trim`` with 30 seeds at ss_cold (rows ``trim_in_range``, ``trim_residual``, ``trim_spread``); the trim rows on the extracted core follow once it is drawn.

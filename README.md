@@ -54,7 +54,7 @@ Rows in `signoff/pending` are not met or not built yet, each with its reason; `m
 | cdc_bias | xschem/cdc_bias.sch | subthreshold beta multiplier in res_xhigh_po with a start-up leg; gate lines vpb (20 nA mirrors), vpt (comparator tails) and vnb (level shifters) |
 | cdc_vth | xschem/cdc_vth.sch | res_xhigh_po divider with taps at VDD/3 (vth) and VDD/4 (vcas), about 160 pF of accumulation-mode decoupling on vth |
 | cdc_osc | xschem/cdc_osc.sch | pfet_01v8_lvt mirror of 144 fingers (W 0.56 µm, L 10 µm a finger) behind one cascode, PMOS-input five-transistor comparator near 1.2 µA, reset pulse timer and an output pulse of about 5 µs a period |
-| cdc_trim | xschem/cdc_trim.sch | 31 mirror units in binary-weighted groups with standard-threshold switches, 0.625% a step |
+| cdc_trim | xschem/cdc_trim.sch | 31 mirror units, thermometer-coded from the five bits by a row and column decoder supplied from vdd, one unit and one standard-threshold switch a step, 0.625% a step |
 | cdc_swap | xschem/cdc_swap.sch | transmission-gate crossbar for the charge and sense lines, one reset switch on each capacitor |
 | cdc_ls | xschem/cdc_ls.sch | current-mode up-shifter into the always-on domain |
 | cdc_core | spice/cdc_core.spice | both oscillators, both trim arrays, the swap matrix and Cref, with estimated wire loads |
@@ -69,7 +69,7 @@ The test command is
 
     make check
 
-It netlists the schematics with xschem, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. Other targets: `make logic` (the controller's Verilator bench and Icarus reset test alone), `make flow` (cdc_ctrl through the kit's OpenROAD flow).
+It netlists the schematics with xschem, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. Other targets: `make logic` (the controller's Verilator bench and Icarus reset test alone), `make flow` (cdc_ctrl through the kit's OpenROAD flow), `make trim-sweep` (every trim code over 30 mismatch seeds at ss_cold, recorded in doc/results/trim_sweep.csv; not part of `make check`).
 
 The project needs these tools, which it does not install: `signoff`, ngspice 45 with its XSPICE code models and the Icarus co-simulation library, xschem, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, and the SKY130 kit in `$PDK_ROOT`.
 
