@@ -24,7 +24,7 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic in ngspice, with the controller in co-simulation where named, all from the sign-off run of `bash .ci/run` on a clean clone of the commit that set the present benches (21 minutes on 8 cores). No figure comes from an extracted layout, because the core is not drawn yet.
+Figures of the schematic in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` on a clean clone of the commit that set the present benches (21 minutes on 8 cores). The trim, bias_startup, crossing and power rows come instead from `signoff sim` runs of those benches alone, at the corners shown, after the trim array became thermometer-coded and the start-up bench took the whole macro as its load. No figure comes from an extracted layout, because the core is not drawn yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -35,13 +35,13 @@ Figures of the schematic in ngspice, with the controller in co-simulation where 
 | comparator_delay (row at ss_cold) | 0.8% of Tref | 0.24% | 0.59% | 0.19% | comparator |
 | reset_residual at 30 pF (project row, pending) | ±0.01% of vth | +0.0027% | +0.0061% | -0.015% | comparator |
 | vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV | 0.060 mV | 0.126 mV | pair |
-| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 of 30 in range, residual -0.256% to +0.255%, spread sigma 2.50% | | trim |
-| bias_startup | 200 µs | 65.0 µs | 73.5 µs | 48.7 µs | startup |
-| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 0.92 pA, 0.997 | crossing |
+| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 of 30 in range, residual -0.237% to +0.266%, spread sigma 2.22% | | trim |
+| bias_startup | 200 µs | 92.0 µs | 103.1 µs | 72.1 µs | startup |
+| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 2.58 pA, 0.999 | crossing |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.36 ns, 0.159 ns, 0 | | | flow |
 | supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.35% | | | supply |
-| power at 1.8 V, 10 pF | 12 µW | 5.78 µW (5.70 core, 0.08 level shifters) | | | power |
+| power at 1.8 V, 10 pF | 12 µW | 5.79 µW (5.71 core, 0.08 level shifters) | | | power |
 
 The model rows (read_5p, sndr, sndr_stretch, model_agreement) have no bench yet and stand in `signoff/pending`.
 
