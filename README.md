@@ -24,7 +24,7 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic in ngspice, with the controller in co-simulation where named, all from the sign-off run of `bash .ci/run` on a clean clone of the commit that set the present benches (21 minutes on 8 cores). No figure comes from an extracted layout, because the core is not drawn yet.
+Figures of the schematic in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` on a clean clone of the commit that set the present benches (21 minutes on 8 cores). The trim, bias_startup, crossing and power rows come instead from `signoff sim` runs of those benches alone, at the corners shown, after the trim array became thermometer-coded and the start-up bench took the whole macro as its load. No figure comes from an extracted layout, because the core is not drawn yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -35,13 +35,13 @@ Figures of the schematic in ngspice, with the controller in co-simulation where 
 | comparator_delay (row at ss_cold) | 0.8% of Tref | 0.24% | 0.59% | 0.19% | comparator |
 | reset_residual at 30 pF (project row, pending) | ±0.01% of vth | +0.0027% | +0.0061% | -0.015% | comparator |
 | vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV | 0.060 mV | 0.126 mV | pair |
-| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 of 30 in range, residual -0.256% to +0.255%, spread sigma 2.50% | | trim |
-| bias_startup | 200 µs | 65.0 µs | 73.5 µs | 48.7 µs | startup |
-| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 0.92 pA, 0.997 | crossing |
+| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 of 30 in range, residual -0.237% to +0.266%, spread sigma 2.22% | | trim |
+| bias_startup | 200 µs | 92.0 µs | 103.1 µs | 72.1 µs | startup |
+| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 2.58 pA, 0.999 | crossing |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.36 ns, 0.159 ns, 0 | | | flow |
 | supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.35% | | | supply |
-| power at 1.8 V, 10 pF | 12 µW | 5.78 µW (5.70 core, 0.08 level shifters) | | | power |
+| power at 1.8 V, 10 pF | 12 µW | 5.79 µW (5.71 core, 0.08 level shifters) | | | power |
 
 The model rows (read_5p, sndr, sndr_stretch, model_agreement) have no bench yet and stand in `signoff/pending`.
 
@@ -54,7 +54,7 @@ Rows in `signoff/pending` are not met or not built yet, each with its reason; `m
 | cdc_bias | xschem/cdc_bias.sch | subthreshold beta multiplier in res_xhigh_po with a start-up leg; gate lines vpb (20 nA mirrors), vpt (comparator tails) and vnb (level shifters) |
 | cdc_vth | xschem/cdc_vth.sch | res_xhigh_po divider with taps at VDD/3 (vth) and VDD/4 (vcas), about 160 pF of accumulation-mode decoupling on vth |
 | cdc_osc | xschem/cdc_osc.sch | pfet_01v8_lvt mirror of 144 fingers (W 0.56 µm, L 10 µm a finger) behind one cascode, PMOS-input five-transistor comparator near 1.2 µA, reset pulse timer and an output pulse of about 5 µs a period |
-| cdc_trim | xschem/cdc_trim.sch | 31 mirror units in binary-weighted groups with standard-threshold switches, 0.625% a step |
+| cdc_trim | xschem/cdc_trim.sch | 31 mirror units, thermometer-coded from the five bits by a row and column decoder supplied from vdd, one unit and one standard-threshold switch a step, 0.625% a step |
 | cdc_swap | xschem/cdc_swap.sch | transmission-gate crossbar for the charge and sense lines, one reset switch on each capacitor |
 | cdc_ls | xschem/cdc_ls.sch | current-mode up-shifter into the always-on domain |
 | cdc_core | spice/cdc_core.spice | both oscillators, both trim arrays, the swap matrix and Cref, with estimated wire loads |
@@ -69,7 +69,7 @@ The test command is
 
     make check
 
-It netlists the schematics with xschem, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. Other targets: `make logic` (the controller's Verilator bench and Icarus reset test alone), `make flow` (cdc_ctrl through the kit's OpenROAD flow).
+It netlists the schematics with xschem, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. Other targets: `make logic` (the controller's Verilator bench and Icarus reset test alone), `make flow` (cdc_ctrl through the kit's OpenROAD flow), `make trim-sweep` (every trim code over 30 mismatch seeds at ss_cold, recorded in doc/results/trim_sweep.csv; not part of `make check`).
 
 The project needs these tools, which it does not install: `signoff`, ngspice 45 with its XSPICE code models and the Icarus co-simulation library, xschem, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, and the SKY130 kit in `$PDK_ROOT`.
 
