@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist cosim logic flow test check clean
+.PHONY: all netlist layout picture cosim logic flow test check clean
 .DELETE_ON_ERROR:
 
 all: netlist cosim test
@@ -16,6 +16,24 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschemrc | build/netlist $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $<
 	grep -q '^\.subckt $* ' $@
+
+# drawn core, and the schematic that LVS holds it to
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cdc_core.gds build/netlist/cdc_core.spice
+
+build/layout/cdc_core.gds: layout/cdc_core.tcl
+	mkdir -p build/layout
+	$(MAGIC) layout/cdc_core.tcl > build/layout/cdc_core.log 2>&1 || (tail -20 build/layout/cdc_core.log; exit 1)
+	test -s $@
+
+build/netlist/cdc_core.spice: build/netlist/cdc_osc.spice build/netlist/cdc_trim.spice build/netlist/cdc_swap.spice spice/cdc_core.spice
+	cat $^ > $@
+
+picture: doc/cdc_core_layout.png
+
+doc/cdc_core_layout.png: build/layout/cdc_core.gds layout/picture.py
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/picture.py $< $@
 
 cosim: build/cosim/cdc_ctrl.vvp
 

@@ -16,18 +16,4 @@ xswap vdd vss chg_a sns_a rst_a chg_b sns_b rst_b cref cx s_acref s_acx s_bcref 
 * reference, 2.0 pF at tt: (31.5 + 0.15)^2 um2 at 2 fF/um2
 xcref cref vss sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* estimated wire loads
-cw_cref cref vss 8f
-cw_cx cx vss 25f
-cw_chg_a chg_a vss 1.5f
-cw_sns_a sns_a vss 1.5f
-cw_chg_b chg_b vss 1.5f
-cw_sns_b sns_b vss 1.5f
-cw_isum_a isum_a vss 3f
-cw_isum_b isum_b vss 3f
-cw_rst_a rst_a vss 4f
-cw_rst_b rst_b vss 4f
-cw_out_a out_a vss 3f
-cw_out_b out_b vss 3f
-
 .ends cdc_core
