@@ -117,3 +117,18 @@ Figures that moved with the time step
 -------------------------------------
 
 A deck given ``.tran 20n`` with no maximum step is held to 20 ns steps over the whole run, which made the trim bench take nearly 8 minutes a sample. Decks that set a 250 ns maximum ran fast but moved small figures: at tt the 30 pF start voltage read -0.030% of vth at 250 ns, -0.012% at 100 ns, +0.0027% at 20 ns and +0.0085% at 10 ns, and one trim sample's residual moved by 0.06%. The trim and pair benches now take at most 100 ns, at which the trim sample reads the same as at 20 ns. The supply bench keeps 20 ns, because its 1.8 V ratio still moved by 0.1% between 20 and 100 ns (the shift read +0.35% at 20 ns and +0.32% at 10 ns). The comparator bench, whose reset residual sits near 40 µV, takes 20 ns. The three-converter ratio bench keeps 250 ns, at which its 5 pF error lies within 0.05% of the former single-converter deck's 20 ns run at each corner (sign-off runs of both decks). The other figures come from own runs through ``signoff sim``.
+
+Gate vias missing from the core's GDS
+-------------------------------------
+
+The first LVS of the drawn core found every gate reached through a lane via open (the ports vpt, vth and vcas lacked their gates). Magic held the via1, but a gate row at W/2 + 0.2975 µm put its centre off the 5 nm grid, the two edges rounded apart to 0.255 µm, and a via1 under 0.26 µm writes no cut to GDS. Cut centres are now snapped before the edges are drawn. A second fault of the same kind came from Tcl's integer division: W/2 of the 7 µm input-pair fingers gave 3 µm, which put their gate vias 0.5 µm below the contact row. Every half width is now taken with 2.0.
+
+Wiring on the ramp nodes of the first floorplan
+-----------------------------------------------
+
+With every trunk at the left edge of the core, the first extraction put 159 fF on cref, 125 fF on chg_a and 146 fF on sns_a, against the estimated 8 fF and 1.5 fF, and the reference period at tt grew from 45.6 µs on the schematic to 53.2 µs (core bench). Trunks now stand near the middle of their nets, the swap matrix is mirrored about Cref, and Cref sits under the two comparators. The extraction now reads 112.5 fF on cref, 25.2 fF on cx, 48.1 fF on chg_a, 37.9 fF on sns_a, 26.5 fF on chg_b and 31.4 fF on sns_b. Of the 112.5 fF on cref, 86.9 fF is Magic's fourth-to-third-metal overlap inside the kit's own cap_mim_m3_1, which a lone 31.5 µm capacitor from the generator also shows, so the wiring proper is near 26 fF.
+
+Generator cells alone fail Magic's full DRC
+-------------------------------------------
+
+Checked alone, the generator's transistors show a first-metal area fault on their unused bottom gate contacts and the array unit shows nwell and latch-up tap faults. In the core every gate row is strapped at top and bottom, which also gives the small contacts their area, and the unit array has its own n-tap ring, so both decks report no error on the core.

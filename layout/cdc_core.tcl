@@ -39,6 +39,7 @@ proc start_row {name} {
     set ::drawing($name) {}
     set ::stubs($name) {}
     set ::height($name) 0
+    set ::keepout($name) {}
     set ::cursor 0
 }
 
@@ -132,6 +133,7 @@ proc draw_capacitor {left w l top bottom} {
     set x [expr {$left + $w / 2.0 + 0.93}]
     set y [expr {$l / 2.0 + 1.2}]
     record instance $cell $x $y
+    lappend ::keepout($::row) [list [expr {$left - 1.0}] [expr {$left + $w + 2.86}]]
     stub $top [expr {$x - 0.73}] $y m4
     stub $bottom [expr {$x + $w / 2.0 + 0.67}] $y m4
     grow [expr {2 * $y - 1.0}]
@@ -143,6 +145,7 @@ proc place_items {{order forward}} {
     foreach item $items {
         set width [draw_[lindex $item 0] $::cursor {*}[lrange $item 1 end]]
         set ::cursor [expr {$::cursor + $width + $::well_gap}]
+        set ::width($::row) $::cursor
     }
     set ::items {}
 }
@@ -255,18 +258,20 @@ proc reset {node release_l switch_w switch_nf} {
     mos nfet_01v8 $switch_w 0.35 $switch_nf $node ${node}_drive vss vss
 }
 
-# the cref and cx halves are drawn by the same procedure, so both nodes see the same switches and wiring
-proc swap_half {node release_l switch_w switch_nf} {
+# the cref and cx halves are drawn by the same procedure and mirrored about cref, so both nodes see the
+# same switches and wiring, with the gates and reset switches of both next to cref; the gates of a and b
+# trade places between the halves, so that a's lines mirror b's
+proc swap_half {node release_l switch_w switch_nf order sides} {
     block swap [dict create vdd vdd vss vss cref cref cx cx chg_a chg_a sns_a sns_a rst_a rst_a \
         chg_b chg_b sns_b sns_b rst_b rst_b s_acref s_acref s_acx s_acx s_bcref s_bcref s_bcx s_bcx]
-    reset $node $release_l $switch_w $switch_nf
     selector a$node
     selector b$node
-    foreach side {a b} {
+    reset $node $release_l $switch_w $switch_nf
+    foreach side $sides {
         gate_pair $node chg_$side $side$node
         gate_pair $node sns_$side $side$node
     }
-    place_items
+    place_items $order
 }
 
 # mirror and trim units share one array: every net takes pairs of places turned through 180 degrees
@@ -365,10 +370,11 @@ proc unit_array {} {
     shape nwell 0 0 $right $upper
     grow $upper
     set ::cursor [expr {$right + $::well_gap}]
+    set ::width($::row) $right
 }
 
 # channels: one third-metal track per net below each row, packed left edge first; nets that reach
-# more than one row or a port climb a fourth-metal trunk at the left of every row
+# more than one row or a port climb a fourth-metal trunk across the rows
 
 proc spans {row} {
     set spans [dict create]
@@ -423,24 +429,25 @@ proc paint_cuts {} {
 }
 
 proc render {row base} {
+    set dx $::shift($row)
     foreach command $::drawing($row) {
         set arguments [lassign $command kind]
         switch $kind {
             shape {
                 lassign $arguments layer x1 y1 x2 y2
-                paint_box $layer $x1 [expr {$y1 + $base}] $x2 [expr {$y2 + $base}]
+                paint_box $layer [expr {$x1 + $dx}] [expr {$y1 + $base}] [expr {$x2 + $dx}] [expr {$y2 + $base}]
             }
             cut {
                 lassign $arguments via x y
-                paint_cut $via $x [expr {$y + $base}]
+                paint_cut $via [expr {$x + $dx}] [expr {$y + $base}]
             }
             instance {
                 lassign $arguments cell x y
-                getcell $cell child 0 0 parent [um $x] [um [expr {$y + $base}]]
+                getcell $cell child 0 0 parent [um [expr {$x + $dx}]] [um [expr {$y + $base}]]
             }
             ring {
                 lassign $arguments contact diffusion x1 y1 x2 y2
-                box values [um $x1] [um [expr {$y1 + $base}]] [um $x2] [um [expr {$y2 + $base}]]
+                box values [um [expr {$x1 + $dx}]] [um [expr {$y1 + $base}]] [um [expr {$x2 + $dx}]] [um [expr {$y2 + $base}]]
                 sky130::guard_ring_draw $contact $diffusion
             }
         }
@@ -493,11 +500,20 @@ oscillator b
 place_items reverse
 
 start_row swap
-swap_half cref 12 2 1
-swap_half cx 6 24 6
+swap_half cref 12 2 1 forward {a b}
 block core {vss vss cref cref}
 capacitor $cref_side $cref_side cref vss
 place_items
+swap_half cx 6 24 6 reverse {b a}
+
+# rows centred on the widest
+foreach row $rows { lappend widths $width($row) }
+set widest [tcl::mathfunc::max {*}$widths]
+foreach row $rows {
+    set shift($row) [expr {round(($widest - $width($row)) / 2 * 200) / 200.0}]
+    set stubs($row) [lmap s $stubs($row) { lset s 1 [expr {[lindex $s 1] + $shift($row)}] }]
+    foreach range $keepout($row) { lappend keepouts [lmap x $range { expr {$x + $shift($row)} }] }
+}
 
 # trunks for ports and for nets that span rows
 set ports {vdd vss vpb vpt vth vcas cx en_a en_b s_acref s_acx s_bcref s_bcx t0 t1 t2 t3 t4 out_a out_b}
@@ -508,7 +524,40 @@ set globals $ports
 dict for {net found} $seen {
     if {[dict size $found] > 1 && $net ni $globals} { lappend globals $net }
 }
-foreach net $globals k [lsearch -all $globals *] { set trunk($net) [expr {-1.0 - $k * $trunk_pitch}] }
+
+# each trunk stands near the middle of its net's stubs, a pitch from the next and clear of every capacitor
+foreach row $rows {
+    foreach s $stubs($row) { dict lappend stub_xs [lindex $s 0] [lindex $s 1] }
+}
+set wanted {}
+foreach net $globals {
+    set xs [dict get $stub_xs $net]
+    lappend wanted [list $net [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+}
+# trunks spread out from the centre both ways, so that the nets of a and b stay mirror images
+set centre [expr {$widest / 2.0}]
+foreach side {1 -1} {
+    set next [expr {$centre + $side * $trunk_pitch / 2}]
+    set items [lsort -real -index 1 [lmap item $wanted {
+        if {([lindex $item 1] >= $centre) != ($side > 0)} continue
+        set item
+    }]]
+    set ranges [lsort -real -index 0 $keepouts]
+    if {$side < 0} {
+        set items [lreverse $items]
+        set ranges [lreverse $ranges]
+    }
+    foreach item $items {
+        lassign $item net x
+        set x [expr {$side > 0 ? max($x, $next) : min($x, $next)}]
+        foreach range $ranges {
+            lassign $range left right
+            if {$x > $left && $x < $right} { set x [expr {$side > 0 ? $right : $left}] }
+        }
+        set trunk($net) [expr {round($x * 200) / 200.0}]
+        set next [expr {$x + $side * $trunk_pitch}]
+    }
+}
 
 set base 0
 foreach row [lreverse $rows] {
