@@ -9,7 +9,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set un
 .PHONY: all netlist layout picture cosim logic flow test check clean
 .DELETE_ON_ERROR:
 
-all: netlist cosim test
+all: netlist layout cosim test
 
 netlist: $(NETLISTS)
 

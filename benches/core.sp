@@ -4,12 +4,11 @@ alswap-cdc drawn core: period of b over period of a, each in turn on cref at cod
 .include build/netlist/cdc_vth.spice
 .include build/netlist/cdc_core.spice
 
-* one period is a little over 2 pF times vdd/3 over 20 nA; a turn of 2.4 periods holds the first
-* two resets of an oscillator that starts from reset, and so a whole period
-.param period = {40u*vdd}
+* each turn of 140 us holds the first two resets of an oscillator that starts from reset, so a whole
+* period, at every corner; the slowest period of the drawn core is 63.5 us at ss_cold
 .param first = 80u
-.param second = {first + 2.4*period}
-.param third = {second + 2.4*period}
+.param second = {first + 140u}
+.param third = {second + 140u}
 
 * supplies
 vvdd vdd 0 pwl(0 0 10u {vdd})
@@ -43,15 +42,15 @@ cout_a out_a 0 5f
 cout_b out_b 0 5f
 
 .save v(vdd) v(xcore.rst_a) v(xcore.rst_b)
-.tran 50n {third + 2.4*period} 0 50n
+.tran 50n {third + 140u} 0 50n
 
 .control
 set num_threads=1
 run
 let half = vdd[length(vdd) - 1]/2
 let first = 80u
-let second = first + 2.4*40u*2*half
-let third = second + 2.4*40u*2*half
+let second = first + 140u
+let third = second + 140u
 
 * the period between the first two resets of each turn
 meas tran a1_start when v(xcore.rst_a)=$&half rise=1 td=$&first

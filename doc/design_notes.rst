@@ -126,7 +126,12 @@ The first LVS of the drawn core found every gate reached through a lane via open
 Wiring on the ramp nodes of the first floorplan
 -----------------------------------------------
 
-With every trunk at the left edge of the core, the first extraction put 159 fF on cref, 125 fF on chg_a and 146 fF on sns_a, against the estimated 8 fF and 1.5 fF, and the reference period at tt grew from 45.6 µs on the schematic to 53.2 µs (core bench). Trunks now stand near the middle of their nets, the swap matrix is mirrored about Cref, and Cref sits under the two comparators. The extraction now reads 112.5 fF on cref, 25.2 fF on cx, 48.1 fF on chg_a, 37.9 fF on sns_a, 26.5 fF on chg_b and 31.4 fF on sns_b. Of the 112.5 fF on cref, 86.9 fF is Magic's fourth-to-third-metal overlap inside the kit's own cap_mim_m3_1, which a lone 31.5 µm capacitor from the generator also shows, so the wiring proper is near 26 fF.
+With every trunk at the left edge of the core, the first extraction put 159 fF on cref, 125 fF on chg_a and 146 fF on sns_a, against the estimated 8 fF and 1.5 fF, and the reference period at tt grew from 45.6 µs on the schematic to 53.2 µs (core bench). Trunks now stand near the middle of their nets, the swap matrix is mirrored about Cref, and Cref sits under the two comparators. The extraction then read 112.5 fF on cref, 25.2 fF on cx, 48.1 fF on chg_a, 37.9 fF on sns_a, 26.5 fF on chg_b and 31.4 fF on sns_b. Of the cref figure, 86.9 fF is Magic's fourth-to-third-metal overlap inside the kit's own cap_mim_m3_1, which a lone 31.5 µm capacitor from the generator also shows, so the wiring proper is near 26 fF.
+
+Period of B against A on the drawn core
+---------------------------------------
+
+With the lines of A 28 fF heavier than those of B, the core bench read B's period 0.66% short of A's at tt on the extracted core, against +0.24% on the schematic and the 0.31% limit. The transmission gates of A and B stood in the same order in both halves of the swap matrix, so A's lay farther from Cref on both sides, and the trunks were pushed one way from the left. The halves now trade the places of A's and B's gates, and the trunks spread out both ways from the centre, which gives 32.8 fF on chg_a against 32.7 fF on chg_b and 32.0 fF on sns_a against 33.5 fF on sns_b. B's period then read 1.26% above A's at tt, 0.87% at ss_cold and 0.84% at ff_hot (sign-off run of signoff/cdc_core.toml, against +0.03% on the schematic at tt), so another asymmetry of about 1% remains. The timer, pulse, decision, mirror and feed nets of the two oscillators differ by 2.5 fF at most, and the row stands in ``signoff/pending`` until the cause is found.
 
 Generator cells alone fail Magic's full DRC
 -------------------------------------------

@@ -24,7 +24,7 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic in ngspice, with the controller in co-simulation where named, all from the sign-off run of `bash .ci/run` on a clean clone of the commit that set the present benches (21 minutes on 8 cores). No figure comes from an extracted layout, because the core is not drawn yet.
+Figures of the schematic in ngspice, with the controller in co-simulation where named, all from the sign-off run of `bash .ci/run` on a clean clone of the commit that set the present benches (21 minutes on 8 cores). These figures predate the drawn core; the benches of signoff/alswap.toml now simulate the extracted core, and those that read its estimated wire loads or probe its devices by name are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -57,11 +57,29 @@ Rows in `signoff/pending` are not met or not built yet, each with its reason; `m
 | cdc_trim | xschem/cdc_trim.sch | 31 mirror units in binary-weighted groups with standard-threshold switches, 0.625% a step |
 | cdc_swap | xschem/cdc_swap.sch | transmission-gate crossbar for the charge and sense lines, one reset switch on each capacitor |
 | cdc_ls | xschem/cdc_ls.sch | current-mode up-shifter into the always-on domain |
-| cdc_core | spice/cdc_core.spice | both oscillators, both trim arrays, the swap matrix and Cref, with estimated wire loads |
+| cdc_core | layout/cdc_core.tcl, spice/cdc_core.spice | both oscillators, both trim arrays, the swap matrix and Cref, drawn in Magic; the SPICE file is the schematic that LVS holds the drawing to |
 | alswap_cdc | spice/alswap_cdc.spice | core, bias, threshold and level shifters |
 | cdc_ctrl | rtl/cdc_ctrl.sv | counters, conversion sequence, calibration search, time-outs (doc/controller.rst) |
 
 Every device in the oscillator domain has L of 0.35 µm or more, and no own subcircuit carries m=. Controls from the always-on domain pass an inverter pair supplied from vdd inside the block they enter.
+
+## Layout of the core
+
+The core is drawn by one Magic script, layout/cdc_core.tcl, from the kit's device generators, and written to build/layout/cdc_core.gds by `make layout` (2.5 s). Its rows are, from the top: one array of the 288 mirror units and both trim arrays' 62 units, every net placed in pairs turned through 180 degrees about the array's centre, with a dummy column at each end and an n-tap ring; the trim logic of A and B; both oscillators, mirrored so that the two comparators, each with its input pair interdigitated ABBA, stand side by side at the centre; and the swap matrix with both reset switches, mirrored about Cref. Each row has a channel of third-metal tracks below it, and nets that reach several rows or a port climb fourth-metal trunks, where the ports are labelled. doc/cdc_core_layout.png is drawn from the GDS by `make picture`.
+
+signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its sign-off run (1 minute 33 seconds on 8 cores), extracted with capacitance only:
+
+| Item | Figure |
+|---|---|
+| area (bounding box) | 53,122 µm² |
+| DRC, KLayout deck and Magic's full rules | 0 errors |
+| LVS against build/netlist/cdc_core.spice | match |
+| wiring on cref | 114.4 fF, of which 86.9 fF is Magic's overlap inside the kit's MIM |
+| wiring on cx | 25.2 fF |
+| wiring on chg_a, sns_a, chg_b, sns_b | 32.8, 32.0, 32.7, 33.5 fF |
+| core_period_match (limit ±0.31%, half a trim step) | +1.26% tt, +0.87% ss_cold, +0.84% ff_hot, schematic +0.03% tt (pending) |
+
+`python3 layout/wiring.py build/extracted/cdc_core.spice NET...` sums an extracted net's capacitance. The planted fault tests/faults/dummy_column.patch turns the last active column of the array into dummies and is caught by LVS.
 
 ## Building and testing
 
@@ -69,7 +87,7 @@ The test command is
 
     make check
 
-It netlists the schematics with xschem, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. Other targets: `make logic` (the controller's Verilator bench and Icarus reset test alone), `make flow` (cdc_ctrl through the kit's OpenROAD flow).
+It netlists the schematics with xschem, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. Other targets: `make layout` (the core's GDS in build/layout and its LVS netlist), `make picture` (doc/cdc_core_layout.png from that GDS), `make logic` (the controller's Verilator bench and Icarus reset test alone), `make flow` (cdc_ctrl through the kit's OpenROAD flow).
 
 The project needs these tools, which it does not install: `signoff`, ngspice 45 with its XSPICE code models and the Icarus co-simulation library, xschem, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, and the SKY130 kit in `$PDK_ROOT`.
 
