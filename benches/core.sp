@@ -4,17 +4,21 @@ alswap-cdc drawn core: period of b over period of a, each in turn on cref at cod
 .include build/netlist/cdc_vth.spice
 .include build/netlist/cdc_core.spice
 
-* each turn of 140 us holds the first two resets of an oscillator that starts from reset, so a whole
-* period, at every corner; the slowest period of the drawn core is 63.5 us at ss_cold
-.param first = 80u
-.param second = {first + 140u}
-.param third = {second + 140u}
+* Enabling an oscillator swings its mirror output by about half the supply, which kicks the
+* shared vpb line, and the bias takes some 40 us to recover. Each turn therefore waits 250 us,
+* as the controller waits 1024 clocks after every route change, before one period is timed.
+.param powerup = 600u
+.param wait = 250u
+.param turn = {wait + 140u}
+.param first = {powerup}
+.param second = {first + turn}
+.param third = {second + turn}
 
 * supplies
 vvdd vdd 0 pwl(0 0 10u {vdd})
 
 * a on cref, then b, then a again, as the start-up search runs them; code 16
-va high_a 0 pwl(0 0 10u {vdd} {second} {vdd} {second + 5n} 0 {third} 0 {third + 5n} {vdd})
+va high_a 0 pwl(0 0 {first} 0 {first + 5n} {vdd} {second} {vdd} {second + 5n} 0 {third} 0 {third + 5n} {vdd})
 vb high_b 0 pwl(0 0 {second} 0 {second + 5n} {vdd} {third} {vdd} {third + 5n} 0)
 vhigh high 0 pwl(0 0 10u {vdd})
 ren_a high_a en_a 1k
@@ -42,17 +46,19 @@ cout_a out_a 0 5f
 cout_b out_b 0 5f
 
 .save v(vdd) v(xcore.rst_a) v(xcore.rst_b)
-.tran 50n {third + 140u} 0 50n
+.tran 50n {third + turn} 0 50n
 
 .control
 set num_threads=1
 run
 let half = vdd[length(vdd) - 1]/2
-let first = 80u
-let second = first + 140u
-let third = second + 140u
+let wait = 250u
+let turn = wait + 140u
+let first = 600u + wait
+let second = first + turn
+let third = second + turn
 
-* the period between the first two resets of each turn
+* one period of each turn, after its wait
 meas tran a1_start when v(xcore.rst_a)=$&half rise=1 td=$&first
 meas tran a1_end when v(xcore.rst_a)=$&half rise=2 td=$&first
 meas tran b_start when v(xcore.rst_b)=$&half rise=1 td=$&second
@@ -61,7 +67,7 @@ meas tran a2_start when v(xcore.rst_a)=$&half rise=1 td=$&third
 meas tran a2_end when v(xcore.rst_a)=$&half rise=2 td=$&third
 
 * a's two turns bracket b's; a's period is taken at the middle of b's by a straight line,
-* which removes the bias and threshold still settling
+* which removes a slow drift of the bias and threshold
 let a1 = a1_end - a1_start
 let a2 = a2_end - a2_start
 let tb = b_end - b_start
