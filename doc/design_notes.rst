@@ -132,3 +132,23 @@ Start-up row blind to a dead bias
 ---------------------------------
 
 The start-up bench took the settle time against whatever current the loop ended at, so a bias without its start-up pull-down, resting at 1.25 pA at ss_cold, read 0.06 µs and passed. The bench now runs the whole analog macro with its oscillators off, so the bias carries every gate on vpb, vpt and vnb, and a final current outside 10 to 40 nA counts as never settled (the whole 1500 µs run). The planted fault dead_bias removes the pull-down and reads 1500 µs at ss_cold (signoff sim of the startup bench on a patched copy). On the clean tree the settle time is 92.0, 103.1 and 72.1 µs at tt, ss_cold and ff_hot, against 65.0, 73.5 and 48.7 µs with the former single test mirror, and the pull-down carries 0.08, 0.007 and 1.8 pA once the loop runs (signoff sim at each corner).
+
+Gate vias missing from the core's GDS
+-------------------------------------
+
+The first LVS of the drawn core found every gate reached through a lane via open (the ports vpt, vth and vcas lacked their gates). Magic held the via1, but a gate row at W/2 + 0.2975 µm put its centre off the 5 nm grid, the two edges rounded apart to 0.255 µm, and a via1 under 0.26 µm writes no cut to GDS. Cut centres are now snapped before the edges are drawn. A second fault of the same kind came from Tcl's integer division: W/2 of the 7 µm input-pair fingers gave 3 µm, which put their gate vias 0.5 µm below the contact row. Every half width is now taken with 2.0.
+
+Wiring on the ramp nodes of the first floorplan
+-----------------------------------------------
+
+With every trunk at the left edge of the core, the first extraction put 159 fF on cref, 125 fF on chg_a and 146 fF on sns_a, against the estimated 8 fF and 1.5 fF, and the reference period at tt grew from 45.6 µs on the schematic to 53.2 µs (core bench). Trunks now stand near the middle of their nets, the swap matrix is mirrored about Cref, and Cref sits under the two comparators. The extraction then read 112.5 fF on cref, 25.2 fF on cx, 48.1 fF on chg_a, 37.9 fF on sns_a, 26.5 fF on chg_b and 31.4 fF on sns_b. Of the cref figure, 86.9 fF is Magic's fourth-to-third-metal overlap inside the kit's own cap_mim_m3_1, which a lone 31.5 µm capacitor from the generator also shows, so the wiring proper is near 26 fF.
+
+Period of B against A on the drawn core
+---------------------------------------
+
+With the lines of A 28 fF heavier than those of B, the core bench read B's period 0.66% short of A's at tt on the extracted core, against +0.24% on the schematic and the 0.31% limit. The transmission gates of A and B stood in the same order in both halves of the swap matrix, so A's lay farther from Cref on both sides, and the trunks were pushed one way from the left. The halves now trade the places of A's and B's gates, and the trunks spread out both ways from the centre, which gives 32.8 fF on chg_a against 32.7 fF on chg_b and 32.0 fF on sns_a against 33.5 fF on sns_b. B's period then read 1.26% above A's at tt, 0.87% at ss_cold and 0.84% at ff_hot (sign-off run of signoff/cdc_core.toml, against +0.03% on the schematic at tt), so another asymmetry of about 1% remains. The timer, pulse, decision, mirror and feed nets of the two oscillators differ by 2.5 fF at most, and the row stands in ``signoff/pending`` until the cause is found.
+
+Generator cells alone fail Magic's full DRC
+-------------------------------------------
+
+Checked alone, the generator's transistors show a first-metal area fault on their unused bottom gate contacts and the array unit shows nwell and latch-up tap faults. In the core every gate row is strapped at top and bottom, which also gives the small contacts their area, and the unit array has its own n-tap ring, so both decks report no error on the core.
