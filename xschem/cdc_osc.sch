@@ -84,8 +84,6 @@ N 2420 -170 2420 -190 {lab=vdd}
 N 2380 -140 2360 -140 {lab=vpt}
 N 2420 -110 2420 -90 {lab=timer}
 N 2420 -140 2440 -140 {lab=vdd}
-N 2400 -10 2400 -30 {lab=timer}
-N 2400 50 2400 70 {lab=vss}
 N 2420 150 2420 130 {lab=vdd}
 N 2380 180 2360 180 {lab=timer}
 N 2420 210 2420 230 {lab=pulse}
@@ -296,11 +294,7 @@ C {lab_pin.sym} 2420 -190 1 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 2360 -140 0 0 {name=l78 lab=vpt}
 C {lab_pin.sym} 2420 -90 3 1 {name=l79 lab=timer}
 C {lab_pin.sym} 2440 -140 0 1 {name=l80 lab=vdd}
-T {two vpt units, 100 na refills timer: shorter dead time} 2510 -160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 20 0 0 {name=CT model=cap_mim_m3_1 W=2.7 L=2.7 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2400 -30 1 1 {name=l81 lab=timer}
-C {lab_pin.sym} 2400 70 3 1 {name=l82 lab=vss}
-T {pulse width: 200 to 300 ns at ss, 0 c} 2510 0 0 0 0.2 0.2 {}
+T {two vpt units, 100 na, refill the gate load on timer alone: pulse 110 ns at ss, 0 c, 70 ns at ff, 70 c} 2510 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 180 0 0 {name=MPP L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 130 1 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 2360 180 0 0 {name=l84 lab=timer}

@@ -55,7 +55,7 @@ Rows in `signoff/pending` are not met or not built yet, each with its reason; `m
 | cdc_vth | xschem/cdc_vth.sch | res_xhigh_po divider with taps at VDD/3 (vth) and VDD/4 (vcas), about 160 pF of accumulation-mode decoupling on vth |
 | cdc_osc | xschem/cdc_osc.sch | pfet_01v8_lvt mirror of 144 fingers (W 0.56 µm, L 10 µm a finger) behind one cascode, PMOS-input five-transistor comparator near 1.2 µA, reset pulse timer and an output pulse of about 5 µs a period |
 | cdc_trim | xschem/cdc_trim.sch | 31 mirror units in binary-weighted groups with standard-threshold switches, 0.625% a step |
-| cdc_swap | xschem/cdc_swap.sch | transmission-gate crossbar for the charge and sense lines, one reset switch on each capacitor |
+| cdc_swap | xschem/cdc_swap.sch | transmission-gate crossbar for the charge and sense lines, and the same reset path on each capacitor: a wide switch that opens first and a small hold switch released 50 to 80 ns later by two vpt units |
 | cdc_ls | xschem/cdc_ls.sch | current-mode up-shifter into the always-on domain |
 | cdc_core | spice/cdc_core.spice | both oscillators, both trim arrays, the swap matrix and Cref, with estimated wire loads |
 | alswap_cdc | spice/alswap_cdc.spice | core, bias, threshold and level shifters |
