@@ -1,4 +1,4 @@
-alswap-cdc comparator delay, tail current and reset on 2 pF and 30 pF through the swap
+alswap-cdc comparator delay, supply current and reset on 2 pF and 30 pF through the swap
 
 .include build/netlist/cdc_bias.spice
 .include build/netlist/cdc_vth.spice
@@ -37,8 +37,7 @@ cosc_a osc_a 0 5f
 cosc_b osc_b 0 5f
 
 * The 30 pF ramp from power-up ends near 0.7 ms at every corner, so its first reset is the one checked.
-.save v(vdd) v(xdut.vth) v(xdut.xcore.cref) v(xdut.xcore.rst_a) v(cx) v(xdut.xcore.rst_b)
-.save @m.xdut.xcore.xosc_a.xmt.msky130_fd_pr__pfet_01v8_lvt[id]
+.save v(vdd) v(xdut.vth) v(xdut.xcore.cref) v(xdut.xcore.rst_a) v(cx) v(xdut.xcore.rst_b) i(vvdd)
 * The residual is a few tens of microvolts, which longer steps move by as much again.
 .tran 20n 0.9m 0 20n
 
@@ -62,16 +61,25 @@ meas tran cross20 when below=-0.02 rise=1 td=$&search
 let crossing = 2*cross20 - cross40
 let delay_ns = (reset_next - crossing)*1e9
 let delay_pct = 100*(reset_next - crossing)/period
-meas tran tail_a find @m.xdut.xcore.xosc_a.xmt.msky130_fd_pr__pfet_01v8_lvt[id] at=$&cross20
-let tail_ua = tail_a*1e6
 
-* 30 pF: left on the capacitor when its first reset ends
-meas tran ramp_start find v(cx) when v(xdut.xcore.rst_b)=$&half fall=1 td=0.3m
-meas tran vth_start find v(xdut.vth) when v(xdut.xcore.rst_b)=$&half fall=1 td=0.3m
+* supply current around the crossing, mostly the two comparator tails; a device probe of
+* the tail would not exist in the extracted core
+let early = cross20 - 100n
+let late = cross20 + 100n
+meas tran supply_a avg i(vvdd) from=$&early to=$&late
+let supply_ua = -supply_a*1e6
+
+* 30 pF: level the ramp starts from after its first reset. The switches open up to 100 ns
+* after rst falls, so the lowest level within 1 us is taken, which is the start itself or,
+* where the wide switch's charge has not yet drained, somewhat below it.
+meas tran b_reset_end when v(xdut.xcore.rst_b)=$&half fall=1 td=0.3m
+let window = b_reset_end + 1u
+meas tran ramp_start min v(cx) from=$&b_reset_end to=$&window
+meas tran vth_start find v(xdut.vth) at=$&b_reset_end
 let ramp_start_mv = ramp_start*1e3
 let ramp_start_pct = 100*ramp_start/vth_start
 let period_us = period*1e6
 
-print delay_ns delay_pct tail_ua ramp_start_mv ramp_start_pct reset_ns period_us
+print delay_ns delay_pct supply_ua ramp_start_mv ramp_start_pct reset_ns period_us
 .endc
 .end
