@@ -117,3 +117,48 @@ Figures that moved with the time step
 -------------------------------------
 
 A deck given ``.tran 20n`` with no maximum step is held to 20 ns steps over the whole run, which made the trim bench take nearly 8 minutes a sample. Decks that set a 250 ns maximum ran fast but moved small figures: at tt the 30 pF start voltage read -0.030% of vth at 250 ns, -0.012% at 100 ns, +0.0027% at 20 ns and +0.0085% at 10 ns, and one trim sample's residual moved by 0.06%. The trim and pair benches now take at most 100 ns, at which the trim sample reads the same as at 20 ns. The supply bench keeps 20 ns, because its 1.8 V ratio still moved by 0.1% between 20 and 100 ns (the shift read +0.35% at 20 ns and +0.32% at 10 ns). The comparator bench, whose reset residual sits near 40 µV, takes 20 ns. The three-converter ratio bench keeps 250 ns, at which its 5 pF error lies within 0.05% of the former single-converter deck's 20 ns run at each corner (sign-off runs of both decks). The other figures come from own runs through ``signoff sim``.
+
+Reset paths unlike on the two capacitors
+----------------------------------------
+
+The cx reset switch was W 24 µm released through an L 6 µm pull-down and the cref switch W 2 µm through L 12 µm. The cx switch left 30 pF at -0.60 mV (tt) and -0.94 mV (ff_hot) after reset, about 18 to 28 fC, which delays every period of the oscillator on cx and which calibration, run on cref alone, cannot see. The ratio bench read +2.03% at 2 pF, -0.67% at 5 pF and -2.28% at 30 pF at ss_cold (own run of the first cut). Both nets now carry the same path. A wide nfet_01v8 of W 20 µm, enough to take 30 pF to 0.01% of vth in about 90 ns at ss_cold, opens first, and a hold switch (nfet_01v8_lvt W 1 µm) keeps the node at ground while the wide switch's channel charge drains through it. The hold opens 50 to 80 ns later at every corner, because the delay node that releases it is charged by two vpt units (100 nA) and not by a long-channel device, whose delay grew from 15 ns at ff_hot to 110 ns at ss_cold. With the reset lines driven by ideal edges, 2 pF keeps 0.7 fC (ss_cold), 1.0 fC (tt) and 1.2 fC (ff_hot), against 1.5, 2.2 and 3.5 fC for the former cref switch (own runs of the swap block alone).
+
+Fixed delay no longer offset by the cx switch
+---------------------------------------------
+
+With both paths alike but the reset pulse unchanged, 5 pF read -1.63% and 30 pF -2.71% at ss_cold (own run of the ratio deck, former ideal ratio). The cx switch's extra charge had masked the fixed delay, which at ss_cold was a 246 ns reset pulse, about 280 ns of comparator delay and the release, together about 20 fF of equivalent capacitance at the 14 nA of that corner. The pulse was set by the 15 fF timer capacitor refilled by 100 nA, while the W 20 µm switch needs less than half of it. The timer capacitor was removed, and the timer node's own gate load sets the pulse at 113 ns (ss_cold), 79 ns (tt) and 71 ns (ff_hot), within which 30 pF still reaches 0.01% of vth (comparator bench at each corner). Against the probed net capacitances the ratio bench now reads -0.05%, -1.05% and -1.53% at 2, 5 and 30 pF at tt, +0.18%, -0.92% and -1.73% at ss_cold, and -0.24%, -1.29% and -1.81% at ff_hot (signoff sim of the schematic). At 100 ns steps in place of 250 ns the ss_cold figures move by 0.04% at most (own run).
+
+Smaller comparator stages tried for the node capacitance
+--------------------------------------------------------
+
+A decision device of W 2 µm L 0.35 µm in place of W 8 µm L 0.5 µm moved the detector's trip above the comparator's balance, and the delay at ss_cold rose from 277 ns to 588 ns (1.2% of Tref, against the 0.8% row). An input pair of W 7 µm L 2.8 µm at the same area raised the charge that the sense line takes, and 30 pF read -2.27% at ss_cold. A pair of W 10 µm L 1.4 µm took 6.6 fF less on the sense line but moved 30 pF only from -1.69% to -1.65% at ss_cold, with an offset sigma of 3.7 mV in place of 3.1 mV (own runs of the ratio and comparator decks). The comparator keeps its sizes. At ss_cold the pair's common source rises to within 80 mV of vdd near the trip, so the tail leaves saturation and the sense device's gate charge is no longer carried by its source.
+
+Ideal ratio without the switches on the capacitor nets
+------------------------------------------------------
+
+The benches took Cx as the sensor plus 25 fF of wire and Cref as the MIM capacitor plus 8 fF, so the junctions and overlaps of the reset and transmission gates on both nets, 17.7 fF each at tt, counted as oscillator error. Every bench that divides by Cx/Cref now measures both nets in the netlist it simulates. Each net is forced along 95% of vth with the oscillator's charge and sense lines moved with it, and the charge taken over the swing gives the capacitance. The same figure holds for an extracted core, because only nets are named and no device is probed. Summing the forcing source's current over the time steps read a pure 30 pF as 30.064 pF at 100 ns steps, because of the ramp's corners, so the charge is integrated on a 1 pF node by the solver, which reads it to 4 ppm.
+
+Node capacitance fit through the ramp's ends
+--------------------------------------------
+
+The ratio bench fitted the node capacitance from ramp times whose ends were extrapolated with the slopes between 5% and 20% and between 80% and 95% of vth. It read 39.6 fF at ss_cold, while the errors at 2, 5 and 30 pF of the same run put all fixed time and node capacitance together at 41 fF, so the split could not be right. The comparator's pull on the ramp in its last 20% bent the late slope. The fit now takes the rise time per volt between 20% and 80% of vth, which is (C + Cd)/I, against the probed net capacitances. The reset's charge and the comparator's pull near vth act as fixed time and stay in td.
+
+Reset residual sampled before the switch opened
+-----------------------------------------------
+
+The comparator bench read v(cx) when rst fell, about 200 ns before the former cx switch's gate was low, and reported +0.0027% of vth at tt while the start was -0.153%. The figure is now the lowest level of the 30 pF net within 1 µs of the fall of rst, which lies after both switches have opened. On the former cx switch it reads -0.153% at tt. On the new path it reads -0.16% at tt, -0.13% at ss_cold and -0.20% at ff_hot (comparator bench). That is the dip left by the wide switch's charge on 30 pF, about 19 fC at tt, which the hold switch drains to about -0.33 mV (-0.08%) before the ramp starts, so the row is still missed.
+
+Tail current print on the extracted core
+----------------------------------------
+
+The comparator bench printed the tail current through a device probe, which the extracted core would not have, and the run would have been void. It now prints the macro's supply current around the crossing, 2.29 µA at tt (of which the two tails carried about 1.8 µA in the former print), 1.54 µA at ss_cold and 6.83 µA at ff_hot. No bench prints the tail current itself any more.
+
+Co-simulated controller on a second run
+---------------------------------------
+
+A probe run after the conversion, in the same deck after ``reset``, made the controller's d_cosim instance report 24/0 inputs and 26/0 outputs, and the run was void (convert bench at tt). A short deck that ran the controller twice read trim bit 4 high in the first run and low in the second. The convert bench therefore probes the capacitor nets inside the conversion's own run, from 340 µs to 406 µs, while the controller still waits after reset. The probe holds the route through sources that carry no current outside that window.
+
+Control vectors named like nodes
+--------------------------------
+
+A ratio deck that stored the probed capacitance as ``let cx2 = ...`` replaced the node vector of cx2, so every later measure on v(cx2) failed and the run was void. Control vectors in the benches now take names that no node has (net_cx2, c_cx).
