@@ -55,7 +55,6 @@ def deck(header, netlist, vdd, vaon):
         "alswap-cdc trim range on cref",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT / "spice/cdc_core.spice"}"',
         f'.include "{ROOT / "spice/alswap_cdc.spice"}"',
         f"vvdd vdd 0 pwl(0 0 10u {vdd})",
         f"vvaon vaon 0 pwl(0 0 10u {vaon})",
