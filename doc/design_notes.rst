@@ -197,3 +197,13 @@ Control vectors named like nodes
 --------------------------------
 
 A ratio deck that stored the probed capacitance as ``let cx2 = ...`` replaced the node vector of cx2, so every later measure on v(cx2) failed and the run was void. Control vectors in the benches now take names that no node has (net_cx2, c_cx).
+
+Core bench timed the bias recovering from an enable
+---------------------------------------------------
+
+On the first drawing, the core's own row read B's period 1.26% above A's at tt, while the schematic read +0.03% (signoff run of signoff/cdc_core.toml). Two separate copies of the extracted core, one running A alone and one B alone from the same bias, read 0.007% apart in steady state, and the first whole period after an enable read 5.5% short, the second 2.3% short (own transient of the extracted netlist at tt). An enable swings the oscillator's mirror output from near vdd to about 0.6 V. The extracted isum net carries about 450 fF with the trim node beside it and couples to vpb by about 54 fF plus the mirrors' gate-drain overlap, so the swing kicks vpb by a few millivolts, and vpb, with some 23 pF of gates on a diode of about 0.55 µS, recovers with a time constant near 40 µs. The bench timed the first period of each 140 µs turn. It now waits 250 µs after every route change before it times a period, as the controller waits 1024 clocks, and read -0.30% at tt on the same drawing. The conversion route enables both oscillators together, so the kick is common to the pair there.
+
+Calibration at one supply, read at the other
+--------------------------------------------
+
+Over six mismatch seeds at ss, 0 C, the pair's period ratio at code 16 moved by -1.47% to +1.62% between 0.9 V and 1.8 V (trim bench at ss_cold with the supply set to 0.9 and 1.8 V, schematic of the first cut). The shift is about half of each seed's untrimmed offset at 0.9 V, which is the part that the comparator offsets give through VDD/3. A code found at one supply is therefore off by up to 1.6% at the other, which the 2.5% accuracy cannot absorb at 30 pF. The cure is the chopped read of the controller, not built yet (``chopped_read`` in signoff/pending).

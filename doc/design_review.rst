@@ -60,6 +60,12 @@ First review
      - moderate
      - Kept in the read budget; the read still fits 8 counts if the other terms hold.
      - model row read_5p, not built yet.
+   * - R10
+     - Reset-switch charge injection of 19 fC at ss_cold and 85 fC at ff_hot, half of it on the ramp, costs 1.3% to 2.2% at 5 pF.
+     - serious
+     - The same reset path on both capacitors: a wide switch that opens first while a small hold switch keeps the node at ground and drains its charge, then opens 50 to 80 ns later. The injection then acts as a fixed time shared by both oscillators.
+     - bench ``ratio`` at 2, 5 and 30 pF (rows ratio_5p, ratio_2p, ratio_30p) and bench ``comparator`` (row reset_residual), at every corner; see D2 and D3.
+
 
 Second review
 -------------
@@ -76,7 +82,7 @@ Second review
    * - S1
      - A code found at 1.8 V is used for a 30 pF read at 0.9 V, ss, 0 C. The fixed delays (-1.21% at 30 pF), Cd (-0.56%) and the trim residual (0.4%) already use about -2.2%, and the comparator offsets shift by up to 0.7% per sigma between the two supplies, so a two-sigma part reads near -3.6% against the 2.5% of the specification. No row sees it, because read_5p calibrates and reads at one corner and supply_ratio runs without mismatch.
      - serious
-     - Not built yet. The controller's description carries the rule for the chopped read (the oscillators swap at half the window and the two halves add), and the model gets a case that calibrates at one supply limit and reads at the other.
+     - Not built yet. The controller's description carries the rule for the chopped read (the oscillators swap at half the window and the two halves add), and the model gets a case that calibrates at one supply limit and reads at the other. The case holds on transistors: over six mismatch seeds at ss, 0 C, the pair's period ratio at code 16 moved by -1.47% to +1.62% between 0.9 V and 1.8 V, about half of each seed's own untrimmed offset, which is the share of the comparator offsets over VDD/3 (trim bench at ss_cold with the supply at 0.9 and 1.8 V, schematic, first cut).
      - ``chopped_read`` in ``signoff/pending``.
    * - S2
      - Both comparators hang on one vth tap of about 0.9 MΩ. A reset of A drops the common source and well of A's pair by about 0.3 V and couples charge into vth through the threshold-side device. With 10 pF of decoupling vth dips 2.4 mV, and at 30 pF B's ramp (0.67 mV/µs) can fire up to 3.6 µs early on A's reset, so a ratio just above 15 locks to 15.00.
@@ -102,8 +108,38 @@ Review of the first cut
      - serious
      - The startup bench runs the whole analog macro with its oscillators off, judges the final current of both ramps against 10 to 40 nA (outside reads as the whole run), and prints the pull-down's own current.
      - bench ``startup`` at every corner (row ``bias_startup``), and the planted fault ``dead_bias``, which must fail that row.
+   * - D2
+     - The two reset paths differ: the cx switch (W 24 µm, released through L 6 µm) leaves 18 to 28 fC on 30 pF that the 2 µm Cref switch does not, and calibration, which runs both oscillators on Cref, cannot see it. 2 pF read +1.56% (tt) and +2.03% (ss_cold), 30 pF -1.98% and -2.28%.
+     - serious
+     - Both capacitors get the same path and driver: a wide nfet_01v8 (W 20 µm) that discharges 30 pF within the pulse, and a hold switch (nfet_01v8_lvt W 1 µm) that keeps the node at ground while the wide one opens and is released 50 to 80 ns later by a timer of two vpt units. The oscillator's timer capacitor was removed to shorten the fixed delay (pulse 113, 79 and 71 ns at ss_cold, tt and ff_hot). ratio_2p and ratio_30p were tightened to ±2.0%. The ramp-node capacitance stays above its 12 fF row (13.3 to 17.0 fF, most of it the comparator's sense device near the trip), after three resizes of the comparator that each broke another row.
+     - bench ``ratio`` at 2, 5 and 30 pF at every corner (rows ratio_5p, ratio_2p, ratio_30p at ±2.0%, node_capacitance), on the extracted core in the sign-off.
+   * - D3
+     - reset_residual sampled v(cx) when rst fell, about 200 ns before the switch's gate was low, so it read +0.0027% where the true start was -0.153% of vth at tt.
+     - serious
+     - The figure is the lowest level of the 30 pF net within 1 µs after rst falls. On the old cx switch at tt it reads -0.1528%, so the row now fails on the case it guards. On the present path it reads -0.13% to -0.20%, the dip of the wide switch's channel charge before the hold drains it; meeting 0.01% of vth on 30 pF needs under 1.2 fC, which a switch sized for 30 pF does not reach. The row stays in ``signoff/pending`` with its figure.
+     - bench ``comparator`` at every corner (row reset_residual).
+   * - D4
+     - The ideal ratio took Cx and Cref as the capacitor and one estimated wire, so the junctions and gates of the switches on the two nets counted as oscillator error.
+     - moderate
+     - Each bench forces the cx and cref nets, with the charge and sense lines joined to them, along 95% of vth and integrates the charge they take, so the ideal holds every capacitance of the two nets in the netlist that is simulated, extracted or not. The method uses net names only, and a net that does not follow, a closed reset switch or a missing line voids the run. It leaves out the top 5% of the swing and charge that moves only at a reset or the trip.
+     - benches ``ratio``, ``pair``, ``supply`` and ``convert``; ``tests/test_net_probe.py`` runs the probe on a stand-in with known capacitors and on the two voiding cases.
+   * - D5
+     - trim_load took trim_in at any time, so a load in the middle of a 30 pF window raised B's current for half the window and the count read about 24 of 1920 low with done high and err low.
+     - moderate
+     - trim_in is taken only while the controller is idle or calibrating. A load during a conversion must be held until busy falls.
+     - bench ``logic``: a trim_load at mid-window must leave the code and the count alone (row logic_bench); it failed on the former controller.
+   * - D6
+     - start was level-sensitive, so a host that held it until done saw back-to-back conversions.
+     - moderate
+     - A conversion starts on a rising edge of start.
+     - bench ``logic``: start held high through done must give one conversion (row logic_bench); it failed on the former controller.
    * - D7
      - Trim units are single 5.6 µm² devices, so a binary step from 15 to 16 spreads about 1 LSB by the hand figure from A_VT (0.50 LSB in the kit's model).
      - serious
      - Thermometer-coded trim, one mirror unit a step.
      - ``make trim-sweep`` at ss_cold (doc/results/trim_sweep.csv), and bench ``trim`` with 30 seeds at ss_cold (rows ``trim_in_range``, ``trim_residual``, ``trim_spread``); the trim rows on the extracted core follow once it is drawn.
+   * - D8
+     - The schematics were written by a generator from text netlists, as grids of devices with a label on every pin.
+     - moderate
+     - The generator and its text netlists were removed, and the .sch files are the sources. cdc_trim was redrawn with wires; the other leaves keep their labelled form until they are redrawn in signal-flow order.
+     - LVS of the drawn core against the netlists of the schematics (signoff/cdc_core.toml, check lvs).
