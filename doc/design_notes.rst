@@ -203,6 +203,8 @@ Core bench timed the bias recovering from an enable
 
 On the first drawing, the core's own row read B's period 1.26% above A's at tt, while the schematic read +0.03% (signoff run of signoff/cdc_core.toml). Two separate copies of the extracted core, one running A alone and one B alone from the same bias, read 0.007% apart in steady state, and the first whole period after an enable read 5.5% short, the second 2.3% short (own transient of the extracted netlist at tt). An enable swings the oscillator's mirror output from near vdd to about 0.6 V. The extracted isum net carries about 450 fF with the trim node beside it and couples to vpb by about 54 fF plus the mirrors' gate-drain overlap, so the swing kicks vpb by a few millivolts, and vpb, with some 23 pF of gates on a diode of about 0.55 µS, recovers with a time constant near 40 µs. The bench timed the first period of each 140 µs turn. It now waits 250 µs after every route change before it times a period, as the controller waits 1024 clocks, and read -0.30% at tt on the same drawing. The conversion route enables both oscillators together, so the kick is common to the pair there.
 
+The kick was then removed at its cause. A disabled oscillator now passes its mirror current through a park switch (MPARK, the size of MS) and a copy of the cascode (MDUMP) to ground, so isum stays at its running level. With both devices added to the same extracted netlist, the first period after an enable read 0.037% from the steady one, and the second 0.001% (own transient at tt). A disabled oscillator now draws its 20 nA, 36 nW at 1.8 V.
+
 Calibration at one supply, read at the other
 --------------------------------------------
 

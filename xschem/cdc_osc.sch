@@ -158,6 +158,14 @@ N 3020 1270 3020 1250 {lab=out}
 N 2980 1300 2960 1300 {lab=disable}
 N 3020 1330 3020 1350 {lab=vss}
 N 3020 1300 3040 1300 {lab=vss}
+N 620 150 620 130 {lab=isum}
+N 580 180 560 180 {lab=enable}
+N 620 210 620 230 {lab=park}
+N 620 180 640 180 {lab=vdd}
+N 620 310 620 290 {lab=park}
+N 580 340 560 340 {lab=vcas}
+N 620 370 620 390 {lab=vss}
+N 620 340 640 340 {lab=vdd}
 C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -540 0 0 {name=p3 lab=vpb}
@@ -408,3 +416,15 @@ C {lab_pin.sym} 2960 1300 0 0 {name=l154 lab=disable}
 C {lab_pin.sym} 3020 1350 3 1 {name=l155 lab=vss}
 C {lab_pin.sym} 3040 1300 0 1 {name=l156 lab=vss}
 T {holds out low while disabled} 3110 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 180 0 0 {name=MPARK L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 130 1 1 {name=l901 lab=isum}
+C {lab_pin.sym} 560 180 0 0 {name=l902 lab=enable}
+C {lab_pin.sym} 620 230 3 1 {name=l903 lab=park}
+C {lab_pin.sym} 640 180 0 1 {name=l904 lab=vdd}
+T {as MS: takes the mirror current while disabled, so isum holds its level and no enable kicks vpb} 710 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 340 0 0 {name=MDUMP L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 620 290 1 1 {name=l905 lab=park}
+C {lab_pin.sym} 560 340 0 0 {name=l906 lab=vcas}
+C {lab_pin.sym} 620 390 3 1 {name=l907 lab=vss}
+C {lab_pin.sym} 640 340 0 1 {name=l908 lab=vdd}
+T {copy of MC: park sits where feed sits in a ramp} 710 320 0 0 0.2 0.2 {}
