@@ -6,7 +6,7 @@ PYTHON ?= python3
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout picture cosim logic flow test trim-sweep check clean
+.PHONY: all netlist layout picture cosim logic flow test trim-sweep crossings check clean
 .DELETE_ON_ERROR:
 
 all: netlist layout cosim test
@@ -55,6 +55,13 @@ test:
 # every trim code over 30 mismatch seeds at ss_cold, kept out of check for its length
 trim-sweep: netlist
 	$(PYTHON) benches/trim_sweep.py --corner ss_cold --seeds 30 --jobs 3 --out doc/results/trim_sweep.csv
+
+# each block's shortest benches at the corners beyond the sign-off's, on the schematic
+CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high
+
+crossings: netlist build/netlist/cdc_core.spice
+	signoff sim benches/crossings.toml startup comparator convert --corner $(CROSSINGS) --schematic -j 4 --out build/crossings
+	signoff sim benches/crossings.toml trim --corner $(CROSSINGS) --schematic --samples 2 -j 4 --out build/crossings_trim
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
