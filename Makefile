@@ -1,4 +1,4 @@
-CELLS := cdc_bias cdc_vth cdc_osc cdc_trim cdc_swap cdc_ls
+CELLS := cdc_bias cdc_vth cdc_osc cdc_trim cdc_trim_pinned cdc_swap cdc_ls
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 PYTHON ?= python3
 
@@ -27,7 +27,7 @@ build/layout/cdc_core.gds: layout/cdc_core.tcl
 	$(MAGIC) layout/cdc_core.tcl > build/layout/cdc_core.log 2>&1 || (tail -20 build/layout/cdc_core.log; exit 1)
 	test -s $@
 
-build/netlist/cdc_core.spice: build/netlist/cdc_osc.spice build/netlist/cdc_trim.spice build/netlist/cdc_swap.spice spice/cdc_core.spice
+build/netlist/cdc_core.spice: build/netlist/cdc_osc.spice build/netlist/cdc_trim.spice build/netlist/cdc_trim_pinned.spice build/netlist/cdc_swap.spice spice/cdc_core.spice
 	cat $^ > $@
 
 picture: doc/cdc_core_layout.png

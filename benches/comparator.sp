@@ -2,11 +2,8 @@ alswap-cdc comparator delay, supply current and reset on 2 pF and 30 pF through 
 
 .include build/netlist/cdc_bias.spice
 .include build/netlist/cdc_vth.spice
-.include build/netlist/cdc_osc.spice
-.include build/netlist/cdc_trim.spice
-.include build/netlist/cdc_swap.spice
 .include build/netlist/cdc_ls.spice
-.include spice/cdc_core.spice
+.include build/netlist/cdc_core.spice
 .include spice/alswap_cdc.spice
 
 * supplies

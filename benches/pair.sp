@@ -2,11 +2,8 @@ alswap-cdc oscillator pair near a ratio of 15, lock through the shared threshold
 
 .include build/netlist/cdc_bias.spice
 .include build/netlist/cdc_vth.spice
-.include build/netlist/cdc_osc.spice
-.include build/netlist/cdc_trim.spice
-.include build/netlist/cdc_swap.spice
 .include build/netlist/cdc_ls.spice
-.include spice/cdc_core.spice
+.include build/netlist/cdc_core.spice
 .include spice/alswap_cdc.spice
 
 .param start_b = 0.4m

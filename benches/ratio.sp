@@ -2,11 +2,8 @@ alswap-cdc Tx/Tref at 2, 5 and 30 pF, trim at centre code, with the fixed delay 
 
 .include build/netlist/cdc_bias.spice
 .include build/netlist/cdc_vth.spice
-.include build/netlist/cdc_osc.spice
-.include build/netlist/cdc_trim.spice
-.include build/netlist/cdc_swap.spice
 .include build/netlist/cdc_ls.spice
-.include spice/cdc_core.spice
+.include build/netlist/cdc_core.spice
 .include spice/alswap_cdc.spice
 
 .param start_30p = 0.4m

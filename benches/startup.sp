@@ -2,11 +2,8 @@ alswap-cdc bias start-up after a fast and a slow supply ramp
 
 .include build/netlist/cdc_bias.spice
 .include build/netlist/cdc_vth.spice
-.include build/netlist/cdc_osc.spice
-.include build/netlist/cdc_trim.spice
-.include build/netlist/cdc_swap.spice
 .include build/netlist/cdc_ls.spice
-.include spice/cdc_core.spice
+.include build/netlist/cdc_core.spice
 .include spice/alswap_cdc.spice
 
 * supplies: vdd ramps while the always-on domain is already up

@@ -12,7 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("cdc_bias", "cdc_vth", "cdc_osc", "cdc_trim")
+CELLS = ("cdc_bias", "cdc_vth", "cdc_osc", "cdc_trim", "cdc_trim_pinned")
 CODES = range(32)
 CENTRE = 16
 SETTLE = 300e-6
@@ -87,7 +87,7 @@ def deck(header_path, netlists, vdd, vaon):
         "xbias vdd 0 vpb vpt vnb cdc_bias",
         "xvth vdd 0 vth vcas cdc_vth",
         "xosc_a vdd 0 vpb vpt vth vcas en isum_a chg_a ramp rst_a out_a cdc_osc",
-        "xtrim_a vdd 0 vpb isum_a 0 0 0 0 vdd cdc_trim",
+        "xtrim_a vdd 0 vpb isum_a cdc_trim_pinned",
         "xosc_b vdd 0 vpb vpt vth vcas en isum_b chg_b ramp rst_b out_b cdc_osc",
         "xtrim_b vdd 0 vpb isum_b t0 t1 t2 t3 t4 cdc_trim",
         "* stand-ins for the macro's loads on vnb and on the oscillator outputs",

@@ -2,9 +2,10 @@
 
 .subckt cdc_core vdd vss vpb vpt vth vcas cx en_a en_b s_acref s_acx s_bcref s_bcx t0 t1 t2 t3 t4 out_a out_b
 
-* oscillator a, its trim array pinned at code 16 so both ramp nodes carry the same structure
+* oscillator a with the trim units and switches pinned at code 16, so both ramp nodes carry
+* the same structure; it needs no decoder
 xosc_a vdd vss vpb vpt vth vcas en_a isum_a chg_a sns_a rst_a out_a cdc_osc
-xtrim_a vdd vss vpb isum_a vss vss vss vss vdd cdc_trim
+xtrim_a vdd vss vpb isum_a cdc_trim_pinned
 
 * oscillator b with the searched trim
 xosc_b vdd vss vpb vpt vth vcas en_b isum_b chg_b sns_b rst_b out_b cdc_osc
