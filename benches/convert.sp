@@ -120,7 +120,7 @@ cosc_b osc_b 0 10f
 .save v(vdd) v(cx) v(xdut.vth) v(xdut.xcore.cref) v(xdut.xcore.rst_a) v(xdut.xcore.rst_b)
 .save v(charge_cx) v(charge_cref) v(charge_chg_a) v(charge_sns_a) v(charge_chg_b) v(charge_sns_b)
 .save done err c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 osc_a osc_b
-.tran 100n {tlimit}
+.tran 100n {tlimit} 0 250n
 
 .control
 set num_threads=1
