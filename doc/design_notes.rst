@@ -209,3 +209,39 @@ Calibration at one supply, read at the other
 --------------------------------------------
 
 Over six mismatch seeds at ss, 0 C, the pair's period ratio at code 16 moved by -1.47% to +1.62% between 0.9 V and 1.8 V (trim bench at ss_cold with the supply set to 0.9 and 1.8 V, schematic of the first cut). The shift is about half of each seed's untrimmed offset at 0.9 V, which is the part that the comparator offsets give through VDD/3. A code found at one supply is therefore off by up to 1.6% at the other, which the 2.5% accuracy cannot absorb at 30 pF. The cure is the chopped read of the controller, not built yet (``chopped_read`` in signoff/pending).
+
+Ratio bench over its run limit on the extracted core
+----------------------------------------------------
+
+The ratio bench ran the 2, 5 and 30 pF converters in one transient. On the first drawing of the core it had not finished after the 30 minutes that the sign-off allows a run (own signoff sim at tt), against 13 to 15 minutes on the schematic. Every reset of any of the three converters forced short time steps on all three. The bench is now three decks, ratio (5 pF), ratio_2p and ratio_30p, one converter each, and the three took 2.2 minutes together on the schematic at tt (three processes, 5.9 minutes of processor time). The node capacitance no longer comes from a straight line through three converters: after its two 30 pF periods, oscillator B is moved to Cref with one clock of the route off, and the rise of the same oscillator on both nets gives (C + Cd)/I twice, so Cd = (rise on Cref · Cx - rise on Cx · Cref)/(rise on Cx - rise on Cref). It read 11.0 fF at tt on the schematic, where the three-converter line read 13.9 fF.
+
+Corners beyond the sign-off's
+-----------------------------
+
+The shortest benches of each block were run once on the schematic at four crossings that the specification's ranges allow (``make crossings``, benches/crossings.toml): ss at 1.8 V and 0 C (ss_high_supply), ff at 0.9 V and 70 C (ff_low_supply), ss transistors with res and cap low at 0.9 V and 0 C (ss_passives_low), and ff transistors with res and cap high at 1.8 V and 70 C (ff_passives_high). The trim bits driven from 1.6 V with vdd at 1.8 V, ff, 70 C are the crossing bench itself, at ff_hot in the sign-off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_high_supply
+     - ff_low_supply
+     - ss_passives_low
+     - ff_passives_high
+   * - startup: settle (µs), final bias (nA)
+     - 100.2, 14.7
+     - 73.3, 23.4
+     - 78.0, 20.0
+     - 88.6, 17.7
+   * - comparator: delay (% of Tref), 30 pF start (% of vth)
+     - no figure: the 30 pF ramp had not ended within the bench's 0.9 ms
+     - 0.24, -0.134
+     - 0.92, -0.124
+     - 0.08, -0.203
+   * - convert: code minus 16 Cx/Cref (counts)
+     - not finished within 30 minutes
+     - -0.86
+     - -0.83
+     - not finished within 30 minutes
+
+The bias starts and every conversion that finished lies within ±2 counts. Two cases miss. At ss_passives_low the comparator delay reads 0.92% of Tref against the 0.8% that the specification sets at 0.9 V, slow, 0 C: low poly resistance raises the bias current, and Tref falls to 28 µs while the delay stays near 260 ns. It is listed in signoff/pending (``crossing_comparator_delay``). The convert bench at 1.8 V held 100 ns time steps through a conversion of up to 4.8 ms and ran out of time at both 1.8 V crossings; its maximum step is now 250 ns, and those two runs are to be repeated. The comparator bench's fixed 0.9 ms window is too short for the first 30 pF period at ss, 1.8 V, so that crossing gives it no figure.
