@@ -218,7 +218,7 @@ The ratio bench ran the 2, 5 and 30 pF converters in one transient. On the first
 Corners beyond the sign-off's
 -----------------------------
 
-The shortest benches of each block were run once on the schematic at four crossings that the specification's ranges allow (``make crossings``, benches/crossings.toml): ss at 1.8 V and 0 C (ss_high_supply), ff at 0.9 V and 70 C (ff_low_supply), ss transistors with res and cap low at 0.9 V and 0 C (ss_passives_low), and ff transistors with res and cap high at 1.8 V and 70 C (ff_passives_high). The trim bits driven from 1.6 V with vdd at 1.8 V, ff, 70 C are the crossing bench itself, at ff_hot in the sign-off.
+The shortest benches of each block were run once on the schematic, as merged before the park switch and A's pinned trim units, at four crossings that the specification's ranges allow (``make crossings``, benches/crossings.toml): ss at 1.8 V and 0 C (ss_high_supply), ff at 0.9 V and 70 C (ff_low_supply), ss transistors with res and cap low at 0.9 V and 0 C (ss_passives_low), and ff transistors with res and cap high at 1.8 V and 70 C (ff_passives_high). The trim bits driven from 1.6 V with vdd at 1.8 V, ff, 70 C are the crossing bench itself, at ff_hot in the sign-off.
 
 .. list-table::
    :header-rows: 1
