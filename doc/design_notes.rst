@@ -245,3 +245,8 @@ The shortest benches of each block were run once on the schematic, as merged bef
      - not finished within 30 minutes
 
 The bias starts and every conversion that finished lies within ±2 counts. Two cases miss. At ss_passives_low the comparator delay reads 0.92% of Tref against the 0.8% that the specification sets at 0.9 V, slow, 0 C: low poly resistance raises the bias current, and Tref falls to 28 µs while the delay stays near 260 ns. It is listed in signoff/pending (``crossing_comparator_delay``). The convert bench at 1.8 V held 100 ns time steps through a conversion of up to 4.8 ms and ran out of time at both 1.8 V crossings; its maximum step is now 250 ns, and those two runs are to be repeated. The comparator bench's fixed 0.9 ms window is too short for the first 30 pF period at ss, 1.8 V, so that crossing gives it no figure.
+
+Device bypass in the solver
+---------------------------
+
+The clocked convert bench takes about 53 time points a microsecond, nearly all of them at the edges of the 1 MHz clock, which it feeds through a real source impedance, so its time goes into device evaluations while the oscillators hardly move. With ngspice's device bypass and the KLU solver the first 0.2 ms at ss and 1.8 V ran in 45 s against 74 s. Bypass moved the 30 pF ratio from -1.45% to -2.64% and the fitted node capacitance from 11.0 to 13.2 fF at tt (ratio benches on the schematic), because it skips the devices of a slow ramp whose voltages change by less than its tolerance between steps. The sign-off takes KLU alone, which moved every ratio figure by 0.04% or less and ran the three ratio decks in 1.7 minutes against 2.2.
