@@ -1,5 +1,5 @@
 # run by make layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdc_core.tcl
-# all sizes are in um; magic's grid is 5 nm
+# all sizes are in um; magic's grid is 5 nm; the core is drawn about its axis x = 0, with b's half the mirror image of a's
 
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -7,40 +7,72 @@ set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layo
 set track_pitch 0.8
 set trunk_pitch 1.0
 set well_gap 1.3        ;# between device wells, above the 1.27 um nwell spacing
+set like_gap -0.08      ;# devices of one type on one body: rings 0.45 um apart, wells merged
 
 # mirror and trim array
 set unit_w 0.56
 set unit_l 10
 set unit_pitch_x 11.0   ;# 10.58 um of diffusion plus room for the pads at both ends
 set unit_pitch_y 1.8
-set array_rows 16
-set mirror_units 144
-set trim_units {1 2 4 8 16}
-set trim_switches {{0.5 1} {1 1} {2 1} {4 2} {8 4}}  ;# width and fingers, 0.5 um per unit
+set array_rows 10
+set array_columns 36
+set array_base 6.0      ;# first unit row, above the trim switches and the ring
 
 # reference
 set cref_side 31.5
 
 proc um {value} { format %.3fum [expr {round($value * 200) / 200.0}] }
+proc on_grid {value} { expr {round($value * 200) / 200.0} }
 
-# drawing is recorded row by row and placed once every channel is known
+# an item is drawn in its own frame from x = 0, then placed into its row as it is or mirrored
 
-proc record {args} { lappend ::drawing($::row) $args }
-proc shape {layer x1 y1 x2 y2} {
-    record shape $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-}
+proc record {args} { lappend ::buffer $args }
+proc shape {layer x1 y1 x2 y2} { record shape $layer $x1 $y1 $x2 $y2 }
 proc cut {kind x y} { record cut $kind $x $y }
-proc stub {net x y {layer m2}} { lappend ::stubs($::row) [list $net $x $y $layer] }
-proc grow {top} { if {$top > $::height($::row)} { set ::height($::row) $top } }
+proc stub {net x y {layer m2}} { record stub $net $x $y $layer }
+proc grow {top} { record grow $top }
+
+proc commit {offset mirror} {
+    set sign [expr {$mirror ? -1 : 1}]
+    foreach command $::buffer {
+        set arguments [lassign $command kind]
+        switch $kind {
+            shape - ring {
+                lassign $arguments layer x1 y1 x2 y2
+                set u [expr {$offset + $sign * $x1}]
+                set v [expr {$offset + $sign * $x2}]
+                lappend ::drawing($::row) [list $kind $layer [expr {min($u, $v)}] $y1 [expr {max($u, $v)}] $y2]
+            }
+            keepout {
+                set range [lmap x $arguments { expr {$offset + $sign * $x} }]
+                lappend ::keepout($::row) [lsort -real $range]
+            }
+            cut {
+                lassign $arguments via x y
+                lappend ::drawing($::row) [list cut $via [expr {$offset + $sign * $x}] $y]
+            }
+            instance {
+                lassign $arguments cell x y
+                lappend ::drawing($::row) [list instance $cell [expr {$offset + $sign * $x}] $y $mirror]
+            }
+            stub {
+                lassign $arguments net x y layer
+                lappend ::stubs($::row) [list $net [expr {$offset + $sign * $x}] $y $layer]
+            }
+            grow {
+                if {$arguments > $::height($::row)} { set ::height($::row) $arguments }
+            }
+        }
+    }
+    set ::buffer {}
+}
 
 proc start_row {name} {
     set ::row $name
     lappend ::rows $name
-    set ::drawing($name) {}
-    set ::stubs($name) {}
+    foreach table {drawing stubs keepout} { set ::${table}($name) {} }
     set ::height($name) 0
-    set ::keepout($name) {}
-    set ::cursor 0
+    set ::half($name) 0
 }
 
 # nets of a block, with its ports mapped onto the core's nets
@@ -52,6 +84,16 @@ proc block {prefix ports} {
 proc net {name} {
     if {[dict exists $::ports $name]} { return [dict get $::ports $name] }
     return $::prefix/$name
+}
+
+# the net that mirrors a net of a or b
+proc twin {net} {
+    regsub -all {_a(/|$)} $net {_@\1} net
+    regsub -all {_b(/|$)} $net {_a\1} net
+    regsub -all {(^|/|_)a(cref|cx)} $net {\1@\2} net
+    regsub -all {(^|/|_)b(cref|cx)} $net {\1a\2} net
+    regsub -all {(^|/|_)@(cref|cx)} $net {\1b\2} net
+    string map {_@ _b} $net
 }
 
 proc generator {device args} {
@@ -78,6 +120,13 @@ proc mos {device W L nf drain gate source body} {
 }
 proc capacitor {w l top bottom} {
     lappend ::items [list capacitor $w $l [net $top] [net $bottom]]
+}
+
+proc draw {item} { draw_[lindex $item 0] 0 {*}[lrange $item 1 end] }
+proc measure {item} {
+    set width [draw $item]
+    set ::buffer {}
+    return $width
 }
 
 # the generator centres a device on its origin, with a guard ring on the frame and the well 0.265 um outside it
@@ -133,21 +182,40 @@ proc draw_capacitor {left w l top bottom} {
     set x [expr {$left + $w / 2.0 + 0.93}]
     set y [expr {$l / 2.0 + 1.2}]
     record instance $cell $x $y
-    lappend ::keepout($::row) [list [expr {$left - 1.0}] [expr {$left + $w + 2.86}]]
+    record keepout [expr {$left - 1.0}] [expr {$left + $w + 2.86}]
     stub $top [expr {$x - 0.73}] $y m4
     stub $bottom [expr {$x + $w / 2.0 + 0.67}] $y m4
     grow [expr {2 * $y - 1.0}]
     return [expr {$w + 1.86}]
 }
 
-proc place_items {{order forward}} {
-    set items [expr {$order eq "reverse" ? [lreverse $::items] : $::items}]
-    foreach item $items {
-        set width [draw_[lindex $item 0] $::cursor {*}[lrange $item 1 end]]
-        set ::cursor [expr {$::cursor + $width + $::well_gap}]
-        set ::width($::row) $::cursor
+proc gap {a b} {
+    if {[lindex $a 0] eq "fingers" && [lindex $a 1] eq [lindex $b 1] && [lindex $a end] eq [lindex $b end]} {
+        return $::like_gap
     }
-    set ::items {}
+    return $::well_gap
+}
+
+# a's items run from the left edge in to the axis, and b's are drawn as their mirror images
+proc place_pair {left right inner} {
+    set x [expr {-$inner}]
+    set previous {}
+    foreach a [lreverse $left] b [lreverse $right] {
+        if {$previous ne {}} { set x [expr {$x - [gap $a $previous]}] }
+        set width [draw $a]
+        commit [expr {$x - $width}] 0
+        draw $b
+        commit [expr {$width - $x}] 1
+        set x [expr {$x - $width}]
+        set previous $a
+    }
+    set ::half($::row) [expr {max($::half($::row), -$x)}]
+}
+proc place_centre {item} {
+    set width [draw $item]
+    commit [expr {-$width / 2.0}] 0
+    set ::half($::row) [expr {max($::half($::row), $width / 2.0)}]
+    return [expr {$width / 2.0}]
 }
 
 # blocks
@@ -176,7 +244,6 @@ proc oscillator {side} {
     capacitor 16 16 stretch vss
 
     # reset pulse
-    capacitor 2.7 2.7 timer vss
     mos pfet_01v8_lvt 2 1 2 timer vpt vdd vdd
     mos nfet_01v8_lvt 0.42 0.35 1 timer fire vss vss
     mos pfet_01v8_lvt 0.42 2 1 pulse timer vdd vdd
@@ -204,20 +271,111 @@ proc oscillator {side} {
     mos pfet_01v8_lvt 24 1 24 tail vpt vdd vdd
     fingers nfet_01v8_lvt 8 0.5 {vss mirror vss decision vss decision vss mirror vss} [lrepeat 8 mirror] vss
     fingers pfet_01v8_lvt 7 1.4 {decision tail mirror tail decision} {vth sns sns vth} tail
+    return $::items
 }
 
-proc trim {side bits} {
-    block trim_$side [dict create vdd vdd vss vss isum isum_$side \
-        t0 [lindex $bits 0] t1 [lindex $bits 1] t2 [lindex $bits 2] t3 [lindex $bits 3] t4 [lindex $bits 4]]
+# trim decoder: gates of minimum devices, each kept as its pull-up and its pull-down
 
-    # bit k: three inverters from its code line, then a switch as wide as 0.5 um per unit
-    foreach k {0 1 2 3 4} size $::trim_switches {
-        foreach {stage input output} [list A t$k inverted$k B inverted$k restored$k C restored$k gate$k] {
-            mos pfet_01v8 0.42 0.35 1 $output $input vdd vdd
-            mos nfet_01v8 0.42 0.35 1 $output $input vss vss
+proc gate {script} {
+    set ::items {}
+    uplevel 1 $script
+    lappend ::gates [list [lsearch -all -inline -glob -index 1 $::items p*] [lsearch -all -inline -glob -index 1 $::items n*]]
+}
+proc device {type drain input source} {
+    set body [dict get {p vdd n vss} $type]
+    mos ${type}fet_01v8 0.42 0.35 1 $drain $input $source $body
+}
+# a series stack, its first input next to the output
+proc series {type out inputs rail node} {
+    set from $out
+    set last [expr {[llength $inputs] - 1}]
+    foreach input $inputs k [lsearch -all $inputs *] {
+        set to [expr {$k == $last ? $rail : "${node}$k"}]
+        device $type $from $input $to
+        set from $to
+    }
+}
+proc parallel {type out inputs rail} {
+    foreach input $inputs { device $type $out $input $rail }
+}
+proc inverter {out in} { gate { device p $out $in vdd; device n $out $in vss } }
+proc nand {out inputs} { gate { parallel p $out $inputs vdd; series n $out $inputs vss ${out}_n } }
+proc nor {out inputs} { gate { series p $out $inputs vdd ${out}_p; parallel n $out $inputs vss } }
+# not ((x and y) or z), and not ((x or y) and z)
+proc and_or {out pair single} {
+    gate {
+        parallel p ${out}_p $pair vdd
+        device p $out $single ${out}_p
+        series n $out $pair vss ${out}_n
+        device n $out $single vss
+    }
+}
+proc or_and {out pair single} {
+    gate {
+        series p $out $pair vdd ${out}_p
+        device p $out $single vdd
+        parallel n $out $pair ${out}_n
+        device n ${out}_n $single vss
+    }
+}
+
+# row lines from bits 4 and 3, column lines from bits 2 to 0; unit k is on while the code exceeds k
+proc trim {side bits} {
+    block trim_$side [dict create vdd vdd vss vss vpb vpb isum isum_$side \
+        t0 [lindex $bits 0] t1 [lindex $bits 1] t2 [lindex $bits 2] t3 [lindex $bits 3] t4 [lindex $bits 4]]
+    set ::gates {}
+    foreach k {0 1 2 3 4} {
+        inverter n$k t$k
+        inverter b$k n$k
+    }
+    nand r1 {n4 n3}
+    nor s1 {b3 b4}
+    nor r3 {n3 n4}
+    nand s3 {b4 b3}
+    nand c0 {n2 n1 n0}
+    nand c1 {n2 n1}
+    or_and c2 {n0 n1} n2
+    and_or c4 {n1 n0} n2
+    nor c5 {n1 n2}
+    nor c6 {n0 n1 n2}
+    foreach j {0 1 2 3 4 5 6} column {c0 c1 c2 b2 c4 c5 c6} {
+        nor g$j [list $column r1]
+        and_or g[expr {8 + $j}] [list r1 $column] b4
+        and_or g[expr {16 + $j}] [list b4 $column] r3
+        nand g[expr {24 + $j}] [list r3 $column]
+    }
+    return $::gates
+}
+proc switch_gate {side k} {
+    set line [expr {[dict exists {7 s1 15 n4 23 s3} $k] ? [dict get {7 s1 15 n4 23 s3} $k] : "g$k"}]
+    return trim_$side/$line
+}
+
+# gates alternate pull-up and pull-down first, so that like devices meet; rows are filled up to limit
+proc logic_rows {gates_a gates_b limit} {
+    set rows {{}}
+    set width 0
+    foreach gate $gates_a twin $gates_b {
+        set items [concat {*}$gate]
+        set size [tcl::mathop::+ $::well_gap {*}[lmap item $items { expr {[measure $item] + $::like_gap} }]]
+        if {$width + $size > $limit} {
+            lappend rows {}
+            set width 0
         }
-        lassign $size width nf
-        mos pfet_01v8 $width 0.35 $nf isum gate$k units$k units$k
+        lset rows end [concat [lindex $rows end] [list [list $gate $twin]]]
+        set width [expr {$width + $size}]
+    }
+    foreach gates $rows index [lsearch -all $rows *] {
+        start_row logic$index
+        set left {}
+        set right {}
+        foreach pair $gates k [lsearch -all $gates *] {
+            foreach gate $pair list {left right} {
+                lassign $gate up down
+                lappend $list {*}[expr {$k % 2 ? [concat $down $up] : [concat $up $down]}]
+            }
+        }
+        place_pair $left $right [expr {$::well_gap / 2}]
     }
 }
 
@@ -234,80 +392,78 @@ proc gate_pair {node line name} {
     mos nfet_01v8_lvt 0.42 0.35 1 $node ${name}_on $line vss
     mos pfet_01v8 0.42 0.35 1 $node ${name}_off $line vdd
 }
+proc swap_block {} {
+    block swap [dict create vdd vdd vss vss vpt vpt cref cref cx cx chg_a chg_a sns_a sns_a rst_a rst_a \
+        chg_b chg_b sns_b sns_b rst_b rst_b s_acref s_acref s_acx s_acx s_bcref s_bcref s_bcx s_bcx]
+}
 
-# reset of one capacitor node: either oscillator's reset, gated by its select, releases through a slow driver
-proc reset {node release_l switch_w switch_nf} {
-    mos nfet_01v8 0.84 0.35 1 ${node}_run rst_a ${node}_stack_a vss
-    mos nfet_01v8 0.84 0.35 1 ${node}_stack_a a${node}_on vss vss
-    mos nfet_01v8 0.84 0.35 1 ${node}_run rst_b ${node}_stack_b vss
-    mos nfet_01v8 0.84 0.35 1 ${node}_stack_b b${node}_on vss vss
+# one side's share of the swap: the select, gates and reset branch of both capacitor nodes, cx outside
+proc swap_side {side} {
+    swap_block
+    foreach node {cx cref} {
+        mos nfet_01v8 0.84 0.35 1 ${node}_run rst_$side ${node}_stack_$side vss
+        mos nfet_01v8 0.84 0.35 1 ${node}_stack_$side $side${node}_on vss vss
+        mos nfet_01v8 0.84 0.35 1 ${node}_either $side${node}_on vss vss
+        selector $side$node
+        gate_pair $node chg_$side $side$node
+        gate_pair $node sns_$side $side$node
+    }
+    return $::items
+}
+
+# reset of one capacitor node: either oscillator's reset, gated by its select, drives a wide switch
+# that opens first and a hold switch that the delay node, charged by two vpt units, releases later
+proc reset {node} {
+    swap_block
     mos pfet_01v8_lvt 0.84 0.5 1 ${node}_pull rst_a vdd vdd
     mos pfet_01v8_lvt 0.84 0.5 1 ${node}_pull a${node}_on vdd vdd
     mos pfet_01v8_lvt 0.84 0.5 1 ${node}_run rst_b ${node}_pull vdd
     mos pfet_01v8_lvt 0.84 0.5 1 ${node}_run b${node}_on ${node}_pull vdd
-    mos nfet_01v8 0.84 0.35 1 ${node}_reset ${node}_run ${node}_either vss
-    mos nfet_01v8 0.84 0.35 1 ${node}_either a${node}_on vss vss
-    mos nfet_01v8 0.84 0.35 1 ${node}_either b${node}_on vss vss
     mos pfet_01v8_lvt 0.84 0.5 1 ${node}_reset ${node}_run vdd vdd
     mos pfet_01v8_lvt 0.84 0.5 1 ${node}_neither a${node}_on vdd vdd
     mos pfet_01v8_lvt 0.84 0.5 1 ${node}_reset b${node}_on ${node}_neither vdd
-    mos pfet_01v8_lvt 0.84 0.5 1 ${node}_release ${node}_reset vdd vdd
+    mos nfet_01v8 0.84 0.35 1 ${node}_reset ${node}_run ${node}_either vss
+
+    # driver and delay
     mos nfet_01v8 0.84 0.35 1 ${node}_release ${node}_reset vss vss
+    mos pfet_01v8_lvt 0.84 0.5 1 ${node}_release ${node}_reset vdd vdd
     mos pfet_01v8_lvt 4 0.5 2 ${node}_drive ${node}_release vdd vdd
-    mos nfet_01v8 0.42 $release_l 1 ${node}_drive ${node}_release vss vss
-    mos nfet_01v8 $switch_w 0.35 $switch_nf $node ${node}_drive vss vss
+    mos pfet_01v8_lvt 2 1 2 ${node}_delay vpt vdd vdd
+    mos pfet_01v8_lvt 0.84 0.5 1 ${node}_hold_release ${node}_drive ${node}_delay vdd
+    mos pfet_01v8_lvt 0.84 0.5 1 ${node}_hold ${node}_hold_release vdd vdd
+    mos nfet_01v8 0.42 0.35 1 ${node}_hold ${node}_hold_release vss vss
+    mos nfet_01v8 0.42 0.35 1 ${node}_hold_release ${node}_reset vss vss
+    mos nfet_01v8 0.42 0.35 1 ${node}_hold_release ${node}_drive vss vss
+    mos nfet_01v8 0.42 1 1 ${node}_drive ${node}_release vss vss
+
+    # switches
+    mos nfet_01v8_lvt 1 0.35 1 $node ${node}_hold vss vss
+    mos nfet_01v8 20 0.35 5 $node ${node}_drive vss vss
+    return $::items
 }
 
-# the cref and cx halves are drawn by the same procedure and mirrored about cref, so both nodes see the
-# same switches and wiring, with the gates and reset switches of both next to cref; the gates of a and b
-# trade places between the halves, so that a's lines mirror b's
-proc swap_half {node release_l switch_w switch_nf order sides} {
-    block swap [dict create vdd vdd vss vss cref cref cx cx chg_a chg_a sns_a sns_a rst_a rst_a \
-        chg_b chg_b sns_b sns_b rst_b rst_b s_acref s_acref s_acx s_acx s_bcref s_bcref s_bcx s_bcx]
-    selector a$node
-    selector b$node
-    reset $node $release_l $switch_w $switch_nf
-    foreach side $sides {
-        gate_pair $node chg_$side $side$node
-        gate_pair $node sns_$side $side$node
-    }
-    place_items $order
-}
-
-# mirror and trim units share one array: every net takes pairs of places turned through 180 degrees
-# about the centre, so each centroid is the array's centre; the two single units of bit 0 share the inner pair
+# mirror and trim units share one array. Every net takes places in pairs turned through 180 degrees
+# about the centre, and b's places mirror a's about the axis, so each centroid is the array's centre.
+# Trim pair j holds units 2j and 2j+1 in its own column; unit 30 of both sides shares the last one.
 proc unit_plan {} {
-    set columns [expr {int(ceil(($::mirror_units * 2 + 2 * [tcl::mathop::+ {*}$::trim_units]) / double($::array_rows)))}]
-    if {$columns % 2} { incr columns }
-    set places {}
-    for {set r 0} {$r < $::array_rows / 2} {incr r} {
-        for {set c 0} {$c < $columns} {incr c} {
-            set dx [expr {($c - ($columns - 1) / 2.0) * $::unit_pitch_x}]
-            set dy [expr {($r - ($::array_rows - 1) / 2.0) * $::unit_pitch_y}]
-            lappend places [list [expr {hypot($dx, $dy)}] $r $c]
+    set rows $::array_rows
+    set columns $::array_columns
+    set plan {}
+    for {set r 0} {$r < $rows / 2} {incr r} {
+        for {set c 0} {$c < $columns / 2} {incr c} {
+            set kind [expr {($r + $c) % 2 ? "B A B A" : "A B A B"}]
+            if {$c == 0 && $r % 4 == 0} { set kind {dummy dummy dummy dummy} }
+            set j [expr {$columns / 2 - 1 - $c}]
+            if {$j < 16 && $r == (2 * $j) % 5} {
+                set kind [list a[expr {2 * $j}] b[expr {2 * $j}] a[expr {2 * $j + 1}] b[expr {2 * $j + 1}]]
+                if {$j == 15} { set kind {a30 b30 dummy dummy} }
+            }
+            # places: the quarter's own, its mirror, its turn through 180 degrees, and the turn's mirror
+            foreach label $kind place [list $r,$c $r,[expr {$columns - 1 - $c}] \
+                    [expr {$rows - 1 - $r}],[expr {$columns - 1 - $c}] [expr {$rows - 1 - $r}],$c] {
+                dict set plan $place $label
+            }
         }
-    }
-    set places [lsort -real -index 0 $places]
-
-    set pairs {}
-    foreach {label count} [list A [expr {$::mirror_units / 2}] B [expr {$::mirror_units / 2}]] {
-        for {set k 0} {$k < $count} {incr k} { lappend pairs [list [expr {($k + 0.5) / $count}] $label $label] }
-    }
-    foreach side {a b} {
-        foreach bit {1 2 3 4} units [lrange $::trim_units 1 end] {
-            set count [expr {$units / 2}]
-            for {set k 0} {$k < $count} {incr k} { lappend pairs [list [expr {($k + 0.5) / $count}] $side$bit $side$bit] }
-        }
-    }
-    set pairs [concat [list {0 a0 b0}] [lsort -real -index 0 $pairs]]
-
-    set plan [dict create columns $columns]
-    foreach place $places pair $pairs {
-        lassign $place distance r c
-        if {$pair eq ""} { set pair {0 dummy dummy} }
-        lassign $pair phase first second
-        dict set plan $r,$c $first
-        dict set plan [expr {$::array_rows - 1 - $r}],[expr {$columns - 1 - $c}] $second
     }
     return $plan
 }
@@ -317,90 +473,145 @@ proc unit_net {label} {
         A { return isum_a }
         B { return isum_b }
         dummy { return vdd }
-        default { return trim_[string index $label 0]/units[string index $label 1] }
+        default { return trim_[string index $label 0]/u[string range $label 1 end] }
     }
 }
 
-# units in columns with a dummy column at each end; each column carries vdd on its source strips,
-# vpb over the gates and one line per drain net over the gate, reached by a first-metal run from the drain
-proc unit_array {} {
-    set plan [unit_plan]
-    set columns [expr {[dict get $plan columns] + 2}]
+# one column: vdd on the source strips, vpb over the gates and one line per drain net over the gate,
+# reached by a first-metal run from the drain; a column's trim units have their switches below the ring
+proc unit_column {labels} {
     set cell [generator pfet_01v8_lvt w $::unit_w l $::unit_l nf 1 guard 0]
     set half [expr {($::unit_l + 0.29) / 2}]
-    set margin 2.0
-    set top [expr {$margin + ($::array_rows - 1) * $::unit_pitch_y}]
-
-    for {set column 0} {$column < $columns} {incr column} {
-        set x [expr {$margin + $column * $::unit_pitch_x + $::unit_pitch_x / 2}]
-        set drains {}
-        for {set r 0} {$r < $::array_rows} {incr r} {
-            set y [expr {$margin + $r * $::unit_pitch_y}]
-            set label dummy
-            if {$column > 0 && $column < $columns - 1} { set label [dict get $plan $r,[expr {$column - 1}]] }
-            record instance $cell $x $y
-            cut via1 [expr {$x - $half}] $y
-            if {$label eq "dummy"} {
-                # gate and drain tied to the source
-                shape m1 [expr {$x - $half - 0.115}] $y [expr {$x - $half + 0.25}] [expr {$y + 0.715}]
-                shape m1 [expr {$x + $half - 0.25}] $y [expr {$x + $half + 0.115}] [expr {$y + 0.715}]
-                continue
-            }
-            cut via1 [expr {$x - 4.5}] [expr {$y + 0.6}]
-            set drain [unit_net $label]
-            if {$drain ni $drains} { lappend drains $drain }
-            set line [expr {$x + $half - 0.6 * [lsearch $drains $drain]}]
-            shape m1 [expr {$x + $half}] [expr {$y - 0.1}] $line [expr {$y + 0.1}]
-            cut via1 $line $y
+    set x [expr {$::unit_pitch_x / 2}]
+    set top [expr {$::array_base + ($::array_rows - 1) * $::unit_pitch_y}]
+    set drains {}
+    set trim {}
+    foreach label $labels r [lsearch -all $labels *] {
+        set y [expr {$::array_base + $r * $::unit_pitch_y}]
+        record instance $cell $x $y
+        cut via1 [expr {$x - $half}] $y
+        if {$label eq "dummy"} {
+            # gate and drain tied to the source
+            shape m1 [expr {$x - $half - 0.115}] $y [expr {$x - $half + 0.25}] [expr {$y + 0.715}]
+            shape m1 [expr {$x + $half - 0.25}] $y [expr {$x + $half + 0.115}] [expr {$y + 0.715}]
+            continue
         }
-        stub vdd [expr {$x - $half}] $top
-        if {$drains ne {}} { stub vpb [expr {$x - 4.5}] [expr {$top + 0.6}] }
-        foreach drain $drains k [lsearch -all $drains *] { stub $drain [expr {$x + $half - 0.6 * $k}] $top }
-
-        # the ring's bottom side meets every source line
-        cut via1 [expr {$x - $half}] 0.6
+        cut via1 [expr {$x - 4.5}] [expr {$y + 0.6}]
+        set drain [unit_net $label]
+        if {$drain ni $drains} { lappend drains $drain }
+        set line [expr {$x + $half - 0.6 * [lsearch $drains $drain]}]
+        shape m1 [expr {$x + $half}] [expr {$y - 0.1}] $line [expr {$y + 0.1}]
+        cut via1 $line $y
+        if {$label ni {A B}} { lappend trim $label }
     }
+    stub vdd [expr {$x - $half}] $top
+    if {$drains ne {}} { stub vpb [expr {$x - 4.5}] [expr {$top + 0.6}] }
+    foreach drain $drains k [lsearch -all $drains *] { stub $drain [expr {$x + $half - 0.6 * $k}] $top }
 
-    # n-tap ring on vdd around the array, in the kit's own guard ring procedure
-    set right [expr {2 * $margin + $columns * $::unit_pitch_x}]
-    set upper [expr {$top + $margin}]
-    record ring nsc nsd 0.6 0.6 [expr {$right - 0.6}] [expr {$upper - 0.6}]
-    shape viali 1.2 0.515 [expr {$right - 1.2}] 0.685
-    shape m1 1.14 0.485 [expr {$right - 1.14}] 0.715
-    shape nwell 0 0 $right $upper
-    grow $upper
-    set ::cursor [expr {$right + $::well_gap}]
-    set ::width($::row) $right
+    # the ring's bottom side meets every source line
+    cut via1 [expr {$x - $half}] [expr {$::array_base - 1.4}]
+
+    # switches stand between the vpb line and the drain lines, wells 1.3 um apart
+    foreach label $trim centre [lrange {-3.055 0.745} 0 [llength $trim]-1] {
+        set side [string index $label 0]
+        set node trim_$side/u[string range $label 1 end]
+        set cell [generator pfet_01v8 w 0.5 l 0.5 nf 1 viagb 100]
+        lassign [frame $cell] xlo
+        draw_fingers [expr {$x + $centre + $xlo - 0.265}] pfet_01v8 0.5 0.5 [list $node isum_$side] \
+            [list [switch_gate $side [string range $label 1 end]]] $node
+    }
+    return $::unit_pitch_x
 }
 
-# channels: one third-metal track per net below each row, packed left edge first; nets that reach
-# more than one row or a port climb a fourth-metal trunk across the rows
+# columns in b's half are drawn mirrored, with a dummy column at each end and an n-tap ring on vdd
+proc unit_array {} {
+    set plan [unit_plan]
+    set columns [expr {$::array_columns + 2}]
+    for {set column 0} {$column < $columns} {incr column} {
+        set labels {}
+        for {set r 0} {$r < $::array_rows} {incr r} {
+            set label dummy
+            if {$column > 0 && $column < $columns - 1} { set label [dict get $plan $r,[expr {$column - 1}]] }
+            lappend labels $label
+        }
+        set width [unit_column $labels]
+        set x [expr {($column - $columns / 2) * $width}]
+        if {$column < $columns / 2} { commit $x 0 } else { commit [expr {$x + $width}] 1 }
+    }
+
+    set right [expr {$columns / 2 * $::unit_pitch_x + 2.0}]
+    set bottom [expr {$::array_base - 2.0}]
+    set upper [expr {$::array_base + ($::array_rows - 1) * $::unit_pitch_y + 2.0}]
+    record ring {nsc nsd} [expr {0.6 - $right}] [expr {$bottom + 0.6}] [expr {$right - 0.6}] [expr {$upper - 0.6}]
+    shape viali [expr {1.2 - $right}] [expr {$bottom + 0.515}] [expr {$right - 1.2}] [expr {$bottom + 0.685}]
+    shape m1 [expr {1.14 - $right}] [expr {$bottom + 0.485}] [expr {$right - 1.14}] [expr {$bottom + 0.715}]
+    shape nwell [expr {-$right}] $bottom $right $upper
+    grow $upper
+    commit 0 0
+    set ::half($::row) $right
+}
+
+# channels: one third-metal track per net below each row; a and b's nets share a track where their
+# spans do not overlap, so that their lines stay mirror images. Nets that reach more than one row or a
+# port climb fourth-metal trunks across the rows.
 
 proc spans {row} {
     set spans [dict create]
     foreach s $::stubs($row) {
         lassign $s net x
-        if {[info exists ::trunk($net)]} { dict lappend spans $net $::trunk($net) }
+        if {[info exists ::trunk($net)]} { dict lappend spans $net {*}$::trunk($net) }
         dict lappend spans $net $x
     }
-    dict map {net xs} $spans { list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] }
+    # a track is at least 0.4 um long, for the third metal's area
+    dict map {net xs} $spans {
+        set left [tcl::mathfunc::min {*}$xs]
+        set right [tcl::mathfunc::max {*}$xs]
+        set short [expr {max(0, 0.4 - ($right - $left)) / 2}]
+        list [expr {$left - $short}] [expr {$right + $short}]
+    }
 }
 
 proc assign_tracks {row} {
     set spans [spans $row]
-    set ends {}
-    foreach net [lsort -command [list compare_spans $spans] [dict keys $spans]] {
-        lassign [dict get $spans $net] left right
-        set track 0
-        while {$track < [llength $ends] && [lindex $ends $track] > $left - 1.0} { incr track }
-        if {$track == [llength $ends]} { lappend ends $right } else { lset ends $track $right }
-        set ::track($row,$net) $track
+    set groups {}
+    set done {}
+    foreach net [dict keys $spans] {
+        if {$net in $done} continue
+        set twin [twin $net]
+        set group [list $net]
+        if {$twin ne $net && [dict exists $spans $twin]} {
+            lassign [dict get $spans $net] left right
+            lassign [dict get $spans $twin] twin_left twin_right
+            if {$right < $twin_left - 1.0 || $twin_right < $left - 1.0} {
+                lappend group $twin
+                lappend done $twin
+            }
+        }
+        lappend groups [list [tcl::mathfunc::min {*}[lmap n $group { lindex [dict get $spans $n] 0 }]] $group]
     }
-    set ::tracks($row) [llength $ends]
+    set tracks {}
+    foreach entry [lsort -real -index 0 $groups] {
+        set group [lindex $entry 1]
+        set track 0
+        while {$track < [llength $tracks]} {
+            set free 1
+            foreach net $group {
+                lassign [dict get $spans $net] left right
+                foreach used [lindex $tracks $track] {
+                    if {$left < [lindex $used 1] + 1.0 && $right > [lindex $used 0] - 1.0} { set free 0 }
+                }
+            }
+            if {$free} break
+            incr track
+        }
+        if {$track == [llength $tracks]} { lappend tracks {} }
+        foreach net $group {
+            lset tracks $track [concat [lindex $tracks $track] [list [dict get $spans $net]]]
+            set ::track($row,$net) $track
+        }
+    }
+    set ::tracks($row) [llength $tracks]
     return $spans
-}
-proc compare_spans {spans a b} {
-    expr {[lindex [dict get $spans $a] 0] < [lindex [dict get $spans $b] 0] ? -1 : 1}
 }
 
 proc paint_box {layer x1 y1 x2 y2} {
@@ -414,8 +625,8 @@ proc paint_cuts {} {
     foreach pass {pads cuts} {
         foreach cut $::cuts {
             lassign $cut kind x y
-            set x [expr {round($x * 200) / 200.0}]
-            set y [expr {round($y * 200) / 200.0}]
+            set x [on_grid $x]
+            set y [on_grid $y]
             lassign [dict get {via1 {m1 m2 0.26} via2 {m2 m3 0.32} via3 {m3 m4 0.32}} $kind] lower upper size
             if {$pass eq "pads"} {
                 foreach layer [list $lower $upper] {
@@ -429,26 +640,26 @@ proc paint_cuts {} {
 }
 
 proc render {row base} {
-    set dx $::shift($row)
     foreach command $::drawing($row) {
         set arguments [lassign $command kind]
         switch $kind {
             shape {
                 lassign $arguments layer x1 y1 x2 y2
-                paint_box $layer [expr {$x1 + $dx}] [expr {$y1 + $base}] [expr {$x2 + $dx}] [expr {$y2 + $base}]
+                paint_box $layer $x1 [expr {$y1 + $base}] $x2 [expr {$y2 + $base}]
             }
             cut {
                 lassign $arguments via x y
-                paint_cut $via [expr {$x + $dx}] [expr {$y + $base}]
+                paint_cut $via $x [expr {$y + $base}]
             }
             instance {
-                lassign $arguments cell x y
-                getcell $cell child 0 0 parent [um [expr {$x + $dx}]] [um [expr {$y + $base}]]
+                lassign $arguments cell x y mirror
+                set orientation [expr {$mirror ? "h" : "0"}]
+                getcell $cell $orientation child 0 0 parent [um $x] [um [expr {$y + $base}]]
             }
             ring {
-                lassign $arguments contact diffusion x1 y1 x2 y2
-                box values [um [expr {$x1 + $dx}]] [um [expr {$y1 + $base}]] [um [expr {$x2 + $dx}]] [um [expr {$y2 + $base}]]
-                sky130::guard_ring_draw $contact $diffusion
+                lassign $arguments layers x1 y1 x2 y2
+                box values [um $x1] [um [expr {$y1 + $base}]] [um $x2] [um [expr {$y2 + $base}]]
+                sky130::guard_ring_draw {*}$layers
             }
         }
     }
@@ -460,7 +671,7 @@ proc route {row base spans} {
         set y [track_y $row $net $base]
         paint_box m3 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
         if {[info exists ::trunk($net)]} {
-            paint_cut via3 $::trunk($net) $y
+            foreach x $::trunk($net) { paint_cut via3 $x $y }
             lappend ::trunk_ys($net) $y
         }
     }
@@ -480,82 +691,96 @@ proc route {row base spans} {
 }
 proc track_y {row net base} { expr {$base - 1.0 - $::track($row,$net) * $::track_pitch} }
 
-# floorplan, top to bottom: array, trim logic, oscillators with both comparators side by side, swap and cref
+# trunks: each stands at the middle of its net's stubs in the lowest row it reaches, clear of the trunks
+# that share any of its rows and of the capacitors there; a and b's trunks are placed as mirror images,
+# and the supplies have one on each side
+proc trunk_free {x first last} {
+    foreach placed $::placed {
+        lassign $placed other top bottom
+        if {$top <= $last && $bottom >= $first && abs($x - $other) < $::trunk_pitch} { return 0 }
+    }
+    foreach row [lrange $::rows $first $last] {
+        foreach range $::keepout($row) {
+            if {$x > [lindex $range 0] && $x < [lindex $range 1]} { return 0 }
+        }
+    }
+    return 1
+}
+proc place_trunk {net wanted mirrored} {
+    set range $::reach($net)
+    for {set step 0} {$step < 6000} {incr step} {
+        set x [on_grid [expr {$wanted + ($step % 2 ? 1 : -1) * ($step + 1) / 2 * 0.1}]]
+        if {$mirrored && $x > -$::trunk_pitch / 2} continue
+        if {![trunk_free $x {*}$range]} continue
+        if {$mirrored && ![trunk_free [expr {-$x}] {*}$range]} continue
+        lappend ::placed [list $x {*}$range]
+        if {$mirrored} { lappend ::placed [list [expr {-$x}] {*}$range] }
+        return $x
+    }
+    error "no room for the trunk of $net"
+}
+
+# floorplan, top to bottom: trim logic, the unit array with the trim switches, both oscillators with
+# the comparators side by side at the axis, the swap matrix around cref, and the two reset paths
 
 load cdc_core
+
+logic_rows [trim a {vss vss vss vss vdd}] [trim b {t0 t1 t2 t3 t4}] \
+    [expr {($array_columns / 2 + 1) * $unit_pitch_x + 2.0}]
 
 start_row array
 unit_array
 
-start_row trim
-trim a {vss vss vss vss vdd}
-place_items
-trim b {t0 t1 t2 t3 t4}
-place_items
-
 start_row oscillators
-oscillator a
-place_items
-oscillator b
-place_items reverse
+place_pair [oscillator a] [oscillator b] [expr {$well_gap / 2}]
 
 start_row swap
-swap_half cref 12 2 1 forward {a b}
 block core {vss vss cref cref}
 capacitor $cref_side $cref_side cref vss
-place_items
-swap_half cx 6 24 6 reverse {b a}
+set inner [place_centre [lindex $items 0]]
+place_pair [swap_side a] [swap_side b] [expr {$inner + $well_gap}]
 
-# rows centred on the widest
-foreach row $rows { lappend widths $width($row) }
-set widest [tcl::mathfunc::max {*}$widths]
-foreach row $rows {
-    set shift($row) [expr {round(($widest - $width($row)) / 2 * 200) / 200.0}]
-    set stubs($row) [lmap s $stubs($row) { lset s 1 [expr {[lindex $s 1] + $shift($row)}] }]
-    foreach range $keepout($row) { lappend keepouts [lmap x $range { expr {$x + $shift($row)} }] }
-}
+start_row reset
+place_pair [reset cref] [reset cx] [expr {$well_gap / 2}]
 
 # trunks for ports and for nets that span rows
 set ports {vdd vss vpb vpt vth vcas cx en_a en_b s_acref s_acx s_bcref s_bcx t0 t1 t2 t3 t4 out_a out_b}
-foreach row $rows {
-    foreach s $stubs($row) { dict set seen [lindex $s 0] $row 1 }
-}
 set globals $ports
+foreach row $rows index [lsearch -all $rows *] {
+    foreach s $stubs($row) {
+        lassign $s net x
+        dict set seen $net $index 1
+        dict lappend xs $net,$index $x
+    }
+}
 dict for {net found} $seen {
-    if {[dict size $found] > 1 && $net ni $globals} { lappend globals $net }
+    set indices [lsort -integer [dict keys $found]]
+    set reach($net) [list [lindex $indices 0] [lindex $indices end]]
+    if {[llength $indices] > 1 && $net ni $globals} { lappend globals $net }
 }
 
-# each trunk stands near the middle of its net's stubs, a pitch from the next and clear of every capacitor
-foreach row $rows {
-    foreach s $stubs($row) { dict lappend stub_xs [lindex $s 0] [lindex $s 1] }
-}
-set wanted {}
+set order {}
 foreach net $globals {
-    set xs [dict get $stub_xs $net]
-    lappend wanted [list $net [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]]
+    set lowest [dict get $xs $net,[lindex $reach($net) 1]]
+    if {$net in {vdd vss}} { set lowest [lmap x $lowest { if {$x >= 0} continue; set x }] }
+    set wanted($net) [expr {[tcl::mathop::+ {*}$lowest] / [llength $lowest]}]
+    lappend order [list $net [expr {abs($wanted($net))}]]
 }
-# trunks spread out from the centre both ways, so that the nets of a and b stay mirror images
-set centre [expr {$widest / 2.0}]
-foreach side {1 -1} {
-    set next [expr {$centre + $side * $trunk_pitch / 2}]
-    set items [lsort -real -index 1 [lmap item $wanted {
-        if {([lindex $item 1] >= $centre) != ($side > 0)} continue
-        set item
-    }]]
-    set ranges [lsort -real -index 0 $keepouts]
-    if {$side < 0} {
-        set items [lreverse $items]
-        set ranges [lreverse $ranges]
-    }
-    foreach item $items {
-        lassign $item net x
-        set x [expr {$side > 0 ? max($x, $next) : min($x, $next)}]
-        foreach range $ranges {
-            lassign $range left right
-            if {$x > $left && $x < $right} { set x [expr {$side > 0 ? $right : $left}] }
-        }
-        set trunk($net) [expr {round($x * 200) / 200.0}]
-        set next [expr {$x + $side * $trunk_pitch}]
+set placed {}
+foreach item [lsort -real -index 1 $order] {
+    set net [lindex $item 0]
+    if {[info exists trunk($net)]} continue
+    set other [twin $net]
+    if {$net in {vdd vss}} {
+        set x [place_trunk $net $wanted($net) 1]
+        set trunk($net) [list $x [expr {-$x}]]
+    } elseif {$other ne $net && $other in $globals} {
+        set x [place_trunk $net [expr {-abs($wanted($net))}] 1]
+        if {$wanted($net) > 0} { set x [expr {-$x}] }
+        set trunk($net) $x
+        set trunk($other) [expr {-$x}]
+    } else {
+        set trunk($net) [place_trunk $net $wanted($net) 0]
     }
 }
 
@@ -577,7 +802,9 @@ foreach row $rows {
 
 foreach net $globals {
     set ys [lsort -real $trunk_ys($net)]
-    paint_box m4 [expr {$trunk($net) - 0.2}] [expr {[lindex $ys 0] - 0.4}] [expr {$trunk($net) + 0.2}] [expr {[lindex $ys end] + 0.4}]
+    foreach x $trunk($net) {
+        paint_box m4 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.4}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.4}]
+    }
 }
 paint_cuts
 
@@ -585,7 +812,8 @@ paint_cuts
 foreach net $ports index [lsearch -all $ports *] {
     set ys [lsort -real $trunk_ys($net)]
     set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2}]
-    box values [um [expr {$trunk($net) - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$trunk($net) + 0.2}]] [um [expr {$y + 0.2}]]
+    set x [lindex $trunk($net) 0]
+    box values [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
     label $net FreeSans 0.2um 0 0 0 c metal4
     port make [expr {$index + 1}]
 }
