@@ -14,6 +14,7 @@ set unit_w 0.56
 set unit_l 10
 set unit_pitch_x 11.0   ;# 10.58 um of diffusion plus room for the pads at both ends
 set unit_pitch_y 1.8
+set line_pitch 0.9      ;# drain lines over a column's gates
 set array_rows 10
 set array_columns 36
 set array_base 6.0      ;# first unit row, above the trim switches and the ring
@@ -58,6 +59,10 @@ proc commit {offset mirror} {
             stub {
                 lassign $arguments net x y layer
                 lappend ::stubs($::row) [list $net [expr {$offset + $sign * $x}] $y $layer]
+            }
+            label {
+                lassign $arguments net x y layer
+                set ::labels($net) [list $::row [expr {$offset + $sign * $x}] $y $layer]
             }
             grow {
                 if {$arguments > $::height($::row)} { set ::height($::row) $arguments }
@@ -486,6 +491,7 @@ proc unit_column {labels} {
     set top [expr {$::array_base + ($::array_rows - 1) * $::unit_pitch_y}]
     set drains {}
     set trim {}
+    set gates {}
     foreach label $labels r [lsearch -all $labels *] {
         set y [expr {$::array_base + $r * $::unit_pitch_y}]
         record instance $cell $x $y
@@ -497,16 +503,24 @@ proc unit_column {labels} {
             continue
         }
         cut via1 [expr {$x - 4.5}] [expr {$y + 0.6}]
+        lappend gates [expr {$y + 0.6}]
         set drain [unit_net $label]
         if {$drain ni $drains} { lappend drains $drain }
-        set line [expr {$x + $half - 0.6 * [lsearch $drains $drain]}]
+        set reach($drain) $y
+        set line [expr {$x + $half - $::line_pitch * [lsearch $drains $drain]}]
         shape m1 [expr {$x + $half}] [expr {$y - 0.1}] $line [expr {$y + 0.1}]
         cut via1 $line $y
         if {$label ni {A B}} { lappend trim $label }
     }
     stub vdd [expr {$x - $half}] $top
-    if {$drains ne {}} { stub vpb [expr {$x - 4.5}] [expr {$top + 0.6}] }
-    foreach drain $drains k [lsearch -all $drains *] { stub $drain [expr {$x + $half - 0.6 * $k}] $top }
+    foreach drain $drains k [lsearch -all $drains *] { stub $drain [expr {$x + $half - $::line_pitch * $k}] $reach($drain) }
+
+    # vpb leaves over the top of the array, away from the drain tracks below it
+    if {$gates ne {}} {
+        shape m2 [expr {$x - 4.6}] [lindex $gates 0] [expr {$x - 4.4}] [expr {$top + 1.0}]
+        cut via2 [expr {$x - 4.5}] [expr {$top + 1.0}]
+        shape m3 0 [expr {$top + 0.8}] $::unit_pitch_x [expr {$top + 1.2}]
+    }
 
     # the ring's bottom side meets every source line
     cut via1 [expr {$x - $half}] [expr {$::array_base - 1.4}]
@@ -546,6 +560,7 @@ proc unit_array {} {
     shape viali [expr {1.2 - $right}] [expr {$bottom + 0.515}] [expr {$right - 1.2}] [expr {$bottom + 0.685}]
     shape m1 [expr {1.14 - $right}] [expr {$bottom + 0.485}] [expr {$right - 1.14}] [expr {$bottom + 0.715}]
     shape nwell [expr {-$right}] $bottom $right $upper
+    record label vpb 0 [expr {$upper - 1.0}] metal3
     grow $upper
     commit 0 0
     set ::half($::row) $right
@@ -571,12 +586,20 @@ proc spans {row} {
     }
 }
 
+# the bias lines, which a kick would carry into every oscillator, run farthest from the row between
+# the supplies, so that no switching line runs beside them
+set quiet {vpt vth vcas}
+
 proc assign_tracks {row} {
     set spans [spans $row]
+    set outer {}
+    if {[llength [lmap net $::quiet { if {![dict exists $spans $net]} continue; set net }]]} {
+        set outer [lmap net [list vdd {*}$::quiet vss] { if {![dict exists $spans $net]} continue; set net }]
+    }
     set groups {}
     set done {}
     foreach net [dict keys $spans] {
-        if {$net in $done} continue
+        if {$net in $done || $net in $outer} continue
         set twin [twin $net]
         set group [list $net]
         if {$twin ne $net && [dict exists $spans $twin]} {
@@ -587,7 +610,9 @@ proc assign_tracks {row} {
                 lappend done $twin
             }
         }
-        lappend groups [list [tcl::mathfunc::min {*}[lmap n $group { lindex [dict get $spans $n] 0 }]] $group]
+        set left [tcl::mathfunc::min {*}[lmap n $group { lindex [dict get $spans $n] 0 }]]
+        if {[info exists ::first($row)] && $net in $::first($row)} { set left [expr {[lsearch $::first($row) $net] - 1e6}] }
+        lappend groups [list $left $group]
     }
     set tracks {}
     foreach entry [lsort -real -index 0 $groups] {
@@ -609,6 +634,10 @@ proc assign_tracks {row} {
             lset tracks $track [concat [lindex $tracks $track] [list [dict get $spans $net]]]
             set ::track($row,$net) $track
         }
+    }
+    foreach net $outer {
+        set ::track($row,$net) [llength $tracks]
+        lappend tracks [list [dict get $spans $net]]
     }
     set ::tracks($row) [llength $tracks]
     return $spans
@@ -693,7 +722,7 @@ proc track_y {row net base} { expr {$base - 1.0 - $::track($row,$net) * $::track
 
 # trunks: each stands at the middle of its net's stubs in the lowest row it reaches, clear of the trunks
 # that share any of its rows and of the capacitors there; a and b's trunks are placed as mirror images,
-# and the supplies have one on each side
+# and the supplies and bias lines have one on each side
 proc trunk_free {x first last} {
     foreach placed $::placed {
         lassign $placed other top bottom
@@ -728,8 +757,10 @@ load cdc_core
 logic_rows [trim a {vss vss vss vss vdd}] [trim b {t0 t1 t2 t3 t4}] \
     [expr {($array_columns / 2 + 1) * $unit_pitch_x + 2.0}]
 
+# vdd runs between the two mirror outputs, which an enable swings by half the supply
 start_row array
 unit_array
+set first(array) {isum_a vdd isum_b}
 
 start_row oscillators
 place_pair [oscillator a] [oscillator b] [expr {$well_gap / 2}]
@@ -745,7 +776,6 @@ place_pair [reset cref] [reset cx] [expr {$well_gap / 2}]
 
 # trunks for ports and for nets that span rows
 set ports {vdd vss vpb vpt vth vcas cx en_a en_b s_acref s_acx s_bcref s_bcx t0 t1 t2 t3 t4 out_a out_b}
-set globals $ports
 foreach row $rows index [lsearch -all $rows *] {
     foreach s $stubs($row) {
         lassign $s net x
@@ -753,6 +783,7 @@ foreach row $rows index [lsearch -all $rows *] {
         dict lappend xs $net,$index $x
     }
 }
+set globals [lmap net $ports { if {![dict exists $seen $net]} continue; set net }]
 dict for {net found} $seen {
     set indices [lsort -integer [dict keys $found]]
     set reach($net) [list [lindex $indices 0] [lindex $indices end]]
@@ -762,7 +793,8 @@ dict for {net found} $seen {
 set order {}
 foreach net $globals {
     set lowest [dict get $xs $net,[lindex $reach($net) 1]]
-    if {$net in {vdd vss}} { set lowest [lmap x $lowest { if {$x >= 0} continue; set x }] }
+    if {$net in [list vdd vss {*}$quiet]} { set lowest [lmap x $lowest { if {$x >= 0} continue; set x }] }
+    if {$lowest eq {}} { set lowest [expr {-$trunk_pitch}] }
     set wanted($net) [expr {[tcl::mathop::+ {*}$lowest] / [llength $lowest]}]
     lappend order [list $net [expr {abs($wanted($net))}]]
 }
@@ -771,7 +803,7 @@ foreach item [lsort -real -index 1 $order] {
     set net [lindex $item 0]
     if {[info exists trunk($net)]} continue
     set other [twin $net]
-    if {$net in {vdd vss}} {
+    if {$net in [list vdd vss {*}$quiet]} {
         set x [place_trunk $net $wanted($net) 1]
         set trunk($net) [list $x [expr {-$x}]]
     } elseif {$other ne $net && $other in $globals} {
@@ -808,13 +840,19 @@ foreach net $globals {
 }
 paint_cuts
 
-# ports on their trunks, in the schematic's order
+# ports on their trunks, or where the drawing labels them, in the schematic's order
 foreach net $ports index [lsearch -all $ports *] {
-    set ys [lsort -real $trunk_ys($net)]
-    set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2}]
-    set x [lindex $trunk($net) 0]
+    if {[info exists trunk($net)]} {
+        set ys [lsort -real $trunk_ys($net)]
+        set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2}]
+        set x [lindex $trunk($net) 0]
+        set layer metal4
+    } else {
+        lassign $labels($net) row x y layer
+        set y [expr {$y + $bases($row)}]
+    }
     box values [um [expr {$x - 0.2}]] [um [expr {$y - 0.2}]] [um [expr {$x + 0.2}]] [um [expr {$y + 0.2}]]
-    label $net FreeSans 0.2um 0 0 0 c metal4
+    label $net FreeSans 0.2um 0 0 0 c $layer
     port make [expr {$index + 1}]
 }
 
