@@ -1,5 +1,6 @@
 # run by make layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdc_core.tcl
-# all sizes are in um; magic's grid is 5 nm; the core is drawn about its axis x = 0, with b's half the mirror image of a's
+# all sizes are in um; magic's grid is 5 nm
+# the core is drawn about its axis x = 0, and b's half is the mirror image of a's
 
 set output [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 
@@ -77,7 +78,6 @@ proc start_row {name} {
     lappend ::rows $name
     foreach table {drawing stubs keepout} { set ::${table}($name) {} }
     set ::height($name) 0
-    set ::half($name) 0
 }
 
 # nets of a block, with its ports mapped onto the core's nets
@@ -214,12 +214,10 @@ proc place_pair {left right inner} {
         set x [expr {$x - $width}]
         set previous $a
     }
-    set ::half($::row) [expr {max($::half($::row), -$x)}]
 }
 proc place_centre {item} {
     set width [draw $item]
     commit [expr {-$width / 2.0}] 0
-    set ::half($::row) [expr {max($::half($::row), $width / 2.0)}]
     return [expr {$width / 2.0}]
 }
 
@@ -563,7 +561,6 @@ proc unit_array {} {
     record label vpb 0 [expr {$upper - 1.0}] metal3
     grow $upper
     commit 0 0
-    set ::half($::row) $right
 }
 
 # channels: one third-metal track per net below each row; a and b's nets share a track where their
@@ -757,9 +754,10 @@ load cdc_core
 logic_rows [trim a {vss vss vss vss vdd}] [trim b {t0 t1 t2 t3 t4}] \
     [expr {($array_columns / 2 + 1) * $unit_pitch_x + 2.0}]
 
-# vdd runs between the two mirror outputs, which an enable swings by half the supply
 start_row array
 unit_array
+
+# vdd runs between the two mirror outputs, which an enable swings by half the supply
 set first(array) {isum_a vdd isum_b}
 
 start_row oscillators

@@ -24,7 +24,7 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` on a clean clone of the commit that set the present benches (21 minutes on 8 cores). The trim, bias_startup, crossing and power rows come instead from `signoff sim` runs of those benches alone, at the corners shown, after the trim array became thermometer-coded and the start-up bench took the whole macro as its load. No figure comes from an extracted layout, because the core is not drawn yet.
+Figures of the schematic in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` on a clean clone of the commit that set the present benches (21 minutes on 8 cores). The trim, bias_startup, crossing and power rows come instead from `signoff sim` runs of those benches alone, at the corners shown, after the trim array became thermometer-coded and the start-up bench took the whole macro as its load. No figure in this table comes from an extracted layout. Those of the drawn core are under Layout of the core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ Rows in `signoff/pending` are not met or not built yet, each with its reason; `m
 | cdc_trim | xschem/cdc_trim.sch | 31 mirror units, thermometer-coded from the five bits by a row and column decoder supplied from vdd, one unit and one standard-threshold switch a step, 0.625% a step |
 | cdc_swap | xschem/cdc_swap.sch | transmission-gate crossbar for the charge and sense lines, and the same reset path on each capacitor: a wide switch that opens first and a small hold switch released 50 to 80 ns later by two vpt units |
 | cdc_ls | xschem/cdc_ls.sch | current-mode up-shifter into the always-on domain |
-| cdc_core | layout/cdc_core.tcl, spice/cdc_core.spice | both oscillators, both trim arrays, the swap matrix and Cref, drawn in Magic; the SPICE file is the schematic that LVS holds the drawing to |
+| cdc_core | layout/cdc_core.tcl, spice/cdc_core.spice | both oscillators, both trim arrays with their decoders, the swap matrix, both reset paths and Cref, drawn in Magic about one axis with B's half the mirror image of A's; the SPICE file is the schematic that LVS holds the drawing to |
 | alswap_cdc | spice/alswap_cdc.spice | core, bias, threshold and level shifters |
 | cdc_ctrl | rtl/cdc_ctrl.sv | counters, conversion sequence, calibration search, time-outs (doc/controller.rst) |
 
@@ -65,19 +65,28 @@ Every device in the oscillator domain has L of 0.35 µm or more, and no own subc
 
 ## Layout of the core
 
-The core is drawn by one Magic script, layout/cdc_core.tcl, from the kit's device generators, and written to build/layout/cdc_core.gds by `make layout` (2.5 s). Its rows are, from the top: one array of the 288 mirror units and both trim arrays' 62 units, every net placed in pairs turned through 180 degrees about the array's centre, with a dummy column at each end and an n-tap ring; the trim logic of A and B; both oscillators, mirrored so that the two comparators, each with its input pair interdigitated ABBA, stand side by side at the centre; and the swap matrix with both reset switches, mirrored about Cref. Each row has a channel of third-metal tracks below it, and nets that reach several rows or a port climb fourth-metal trunks, where the ports are labelled. doc/cdc_core_layout.png is drawn from the GDS by `make picture`.
+The core is drawn by one Magic script, layout/cdc_core.tcl, from the kit's device generators, and written to build/layout/cdc_core.gds by `make layout` (6 s). It is drawn about a vertical axis: every item of A is placed left of it and B's twin is drawn as its mirror image, so that the lines of A and B have the same lengths and neighbours. Its rows are, from the top:
 
-signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its sign-off run (1 minute 33 seconds on 8 cores), extracted with capacitance only:
+- the decoders of both trim arrays, in three rows of minimum logic, each gate's pull-up beside its pull-down;
+- one array of 10 rows and 36 columns, with a dummy column at each end and an n-tap ring, holding the 288 mirror units and the 62 trim units. Every net takes places in pairs turned through 180 degrees about the centre, B's places mirror A's, and trim pair j holds units 2j and 2j+1 in its own column, so each set of units has its centroid at the centre and code 16 turns on eight whole pairs. The trim switches, each in its own well on its unit's node, stand below their columns, and vpb leaves over the top of the array;
+- both oscillators, with the two comparators, each input pair interdigitated ABBA, side by side at the axis;
+- the swap matrix of both sides around Cref, which sits on the axis;
+- the reset paths of Cref and Cx, drawn by one procedure and mirrored about the axis.
+
+Each row has a channel of third-metal tracks below it, in which a net of A and its twin of B share a track. The bias lines vpt, vth and vcas run farthest from the row between vdd and vss, so that no switching line runs beside them. Nets that reach several rows or a port climb fourth-metal trunks, placed as mirrored pairs for A and B and for the supplies and bias lines, and the ports are labelled on them (vpb on its strap). doc/cdc_core_layout.png is drawn from the GDS by `make picture`.
+
+signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its sign-off run (RUNTIME on 8 cores), extracted with capacitance only:
 
 | Item | Figure |
 |---|---|
-| area (bounding box) | 53,122 µm² |
+| area (bounding box, 422.0 × 199.4 µm) | 84,159 µm² |
 | DRC, KLayout deck and Magic's full rules | 0 errors |
-| LVS against build/netlist/cdc_core.spice | match |
-| wiring on cref | 114.4 fF, of which 86.9 fF is Magic's overlap inside the kit's MIM |
-| wiring on cx | 25.2 fF |
-| wiring on chg_a, sns_a, chg_b, sns_b | 32.8, 32.0, 32.7, 33.5 fF |
-| core_period_match (limit ±0.31%, half a trim step) | +1.26% tt, +0.87% ss_cold, +0.84% ff_hot, schematic +0.03% tt (pending) |
+| LVS against build/netlist/cdc_core.spice | match; 144 units on isum_a and on isum_b, 62 trim units each on its own node, 30 dummies |
+| wiring on cref | 140.3 fF, of which 86.9 fF is Magic's overlap inside the kit's MIM |
+| wiring on cx | 59.3 fF |
+| wiring on chg_a, sns_a, chg_b, sns_b | 23.6, 37.9, 23.8, 38.0 fF |
+| wiring on isum_a, isum_b | 269.9, 297.0 fF, of which 58.6 and 57.5 fF to vpb |
+| core_period_match (limit ±0.31%, half a trim step) | CORNERS |
 
 `python3 layout/wiring.py build/extracted/cdc_core.spice NET...` sums an extracted net's capacitance. The planted fault tests/faults/dummy_column.patch turns the last active column of the array into dummies and is caught by LVS.
 
