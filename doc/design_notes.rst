@@ -197,3 +197,28 @@ Control vectors named like nodes
 --------------------------------
 
 A ratio deck that stored the probed capacitance as ``let cx2 = ...`` replaced the node vector of cx2, so every later measure on v(cx2) failed and the run was void. Control vectors in the benches now take names that no node has (net_cx2, c_cx).
+
+Switches drawn for empty places
+-------------------------------
+
+The first LVS of the core redrawn to the thermometer trim found 291 pfet_01v8 in the layout against 290 in the schematic, the extra one in its own well with no net of the schematic (sign-off LVS). The column procedure paired a column's trim units with the two switch places in one loop over both lists, and Tcl's foreach runs to the longer list, so every column with fewer than two trim units drew switches with empty names, which LVS merged into one device. The places are now cut to the number of the column's trim units.
+
+Third-metal area at the trim switch gates
+-----------------------------------------
+
+The same drawing failed DRC with 62 m3.6 errors in the KLayout deck and 246 met3.6 errors in Magic's rules, all in the array's channel. Each switch's gate line climbs a trunk placed exactly on its stub, so its track was a 0.4 µm square, 0.16 µm² against the 0.24 µm² minimum. Every track is now at least 0.4 µm long.
+
+vpb beside one mirror output
+----------------------------
+
+In the first extraction of the redrawn core, isum_a coupled 83.6 fF to vpb and isum_b 48.6 fF, and the two outputs 101 fF to each other. In the array's channel the vpb track lay beside isum_a's, and both outputs' tracks beside each other, over the array's full 420 µm. vpb now leaves the columns over the top of the array on a third-metal strap and has no track in the channel, and vdd runs between the two outputs. The extraction then gives 58.6 and 57.5 fF to vpb and 44.9 fF between the outputs. Most of what remains lies inside the columns, where every drain line crosses the gate contacts of every unit in its column.
+
+Unit without its second gate contact
+------------------------------------
+
+Dropping the unused gate contact row of the array unit was tried to cut the drain lines' crossings of vpb. With botc 0 the kit's generator removes the row on the side where the drawing places its gate vias, and DRC found 700 m1.2 errors (KLayout) and 4,968 met1.2 errors (Magic). With topc 0 the unit's diffusion moves, and LVS lost 64 vpb gates. The unit keeps both rows.
+
+Reset lines beside vpt
+----------------------
+
+With every line of A and B mirrored and the ramp nets matched to 0.2 fF (chg 23.6 against 23.8 fF, sns 37.9 against 38.0 fF, 1.31 and 1.69 fF from each to cref on both sides), the core bench still read B's period 0.159% below A's at tt, with A's period drifting 0.152% between its two turns, against -0.026% and 0.021% on the schematic (signoff sim of the core bench). A deck with two copies of the extracted core, one running A alone on Cref and the other B alone, read B 0.181% fast in steady state, so the difference lay in the drawing and not in the bench's waits. rst_a coupled 16.8 fF to vpt and rst_b 11.7 fF. In the reset row both reset lines run the row's length to reach both reset paths, so they cannot take mirrored tracks, and one of them ran beside vpt. Every reset pulse kicks vpt, which sets the pulse timers' refill and the hold delay of the reset paths. The bias lines vpt, vth and vcas now run farthest from the row in every channel, between vdd and vss, with their trunks in mirrored pairs. The reset lines then couple 0.61 and 0.62 fF to vpt, and the two copies read B 0.009% fast. The sign-off run of signoff/cdc_core.toml gives -0.011% at tt, -0.165% at ss_cold and +0.037% at ff_hot, against -0.026% and -0.067% on the schematic at tt and ss_cold (signoff sim).

@@ -75,18 +75,18 @@ The core is drawn by one Magic script, layout/cdc_core.tcl, from the kit's devic
 
 Each row has a channel of third-metal tracks below it, in which a net of A and its twin of B share a track. The bias lines vpt, vth and vcas run farthest from the row between vdd and vss, so that no switching line runs beside them. Nets that reach several rows or a port climb fourth-metal trunks, placed as mirrored pairs for A and B and for the supplies and bias lines, and the ports are labelled on them (vpb on its strap). doc/cdc_core_layout.png is drawn from the GDS by `make picture`.
 
-signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its sign-off run (RUNTIME on 8 cores), extracted with capacitance only:
+signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its sign-off run (11 minutes 24 seconds on 8 cores), extracted with capacitance only, with the wiring summed by layout/wiring.py over `signoff extract` of the same drawing and the units counted in that netlist:
 
 | Item | Figure |
 |---|---|
-| area (bounding box, 422.0 × 199.4 µm) | 84,159 µm² |
+| area (bounding box, 422.0 × 201.0 µm) | 84,835 µm² |
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS against build/netlist/cdc_core.spice | match; 144 units on isum_a and on isum_b, 62 trim units each on its own node, 30 dummies |
 | wiring on cref | 140.3 fF, of which 86.9 fF is Magic's overlap inside the kit's MIM |
 | wiring on cx | 59.3 fF |
 | wiring on chg_a, sns_a, chg_b, sns_b | 23.6, 37.9, 23.8, 38.0 fF |
 | wiring on isum_a, isum_b | 269.9, 297.0 fF, of which 58.6 and 57.5 fF to vpb |
-| core_period_match (limit ±0.31%, half a trim step) | CORNERS |
+| core_period_match (limit ±0.31%, half a trim step) | -0.011% tt, -0.165% ss_cold, +0.037% ff_hot; schematic -0.026%, -0.067%, -0.024% (signoff sim) |
 
 `python3 layout/wiring.py build/extracted/cdc_core.spice NET...` sums an extracted net's capacitance. The planted fault tests/faults/dummy_column.patch turns the last active column of the array into dummies and is caught by LVS.
 
