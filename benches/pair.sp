@@ -11,7 +11,8 @@ alswap-cdc oscillator pair near a ratio of 15, lock through the shared threshold
 
 * net capacitance probe, off in the main run; its own run enables b at once
 .param probe = 0
-.param force = {1m + (1 - probe)*1e15}
+* 1 ohm lets 30 pF follow within 30 ps, while 1 mohm made the extracted netlist take picosecond steps
+.param force = {1 + (1 - probe)*1e15}
 .param late_start = {start_b*(1 - probe) + 10u*probe}
 
 * supplies

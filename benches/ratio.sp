@@ -6,9 +6,10 @@ alswap-cdc Tx/Tref at 5 pF, trim at centre code
 .include build/netlist/cdc_core.spice
 .include spice/alswap_cdc.spice
 
-* net capacitance probe, off in the main run
+* net capacitance probe, off in the main run; 1 ohm lets 30 pF follow within 30 ps, while 1 mohm
+* made the extracted netlist take picosecond steps
 .param probe = 0
-.param force = {1m + (1 - probe)*1e15}
+.param force = {1 + (1 - probe)*1e15}
 
 * supplies
 vvdd vdd 0 pwl(0 0 10u {vdd})

@@ -12,7 +12,8 @@ alswap-cdc Tx/Tref at 30 pF, trim at centre code, with the ramp-node capacitance
 
 * net capacitance probe, off in the main run; its own run enables b on 30 pF at once
 .param probe = 0
-.param force = {1m + (1 - probe)*1e15}
+* 1 ohm lets 30 pF follow within 30 ps, while 1 mohm made the extracted netlist take picosecond steps
+.param force = {1 + (1 - probe)*1e15}
 .param late_start = {start_30p*(1 - probe) + 10u*probe}
 
 * supplies

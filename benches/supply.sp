@@ -11,7 +11,8 @@ alswap-cdc Tx/Tref at 0.9 V and 1.8 V, 5 pF, code 16
 
 * net capacitance probe, off in the main runs
 .param probe = 0
-.param force = {1m + (1 - probe)*1e15}
+* 1 ohm lets 30 pF follow within 30 ps, while 1 mohm made the extracted netlist take picosecond steps
+.param force = {1 + (1 - probe)*1e15}
 
 * supplies
 vvdd vdd 0 pwl(0 0 10u {vsup})

@@ -206,13 +206,17 @@ proc place_pair {left right inner} {
     set x [expr {-$inner}]
     set previous {}
     foreach a [lreverse $left] b [lreverse $right] {
-        if {$previous ne {}} { set x [expr {$x - [gap $a $previous]}] }
-        set width [draw $a]
-        commit [expr {$x - $width}] 0
-        draw $b
+        # where a has no twin, b's item is placed alone
+        set own [expr {$a eq {} ? $b : $a}]
+        if {$previous ne {}} { set x [expr {$x - [gap $own $previous]}] }
+        set width [draw $own]
+        if {$a ne {}} {
+            commit [expr {$x - $width}] 0
+            draw $b
+        }
         commit [expr {$width - $x}] 1
         set x [expr {$x - $width}]
-        set previous $a
+        set previous $own
     }
 }
 proc place_centre {item} {
@@ -266,9 +270,11 @@ proc oscillator {side} {
     mos pfet_01v8_lvt 1 1 1 decision_n vpt vdd vdd
     mos nfet_01v8_lvt 8 0.5 2 decision_n decision vss vss
 
-    # charge path
+    # charge path, and the park path that carries the mirror current while the oscillator is off
     mos pfet_01v8_lvt 1 0.35 1 feed disable isum vdd
     mos pfet_01v8_lvt 2 0.5 2 chg vcas feed vdd
+    mos pfet_01v8_lvt 1 0.35 1 park enable isum vdd
+    mos pfet_01v8_lvt 2 0.5 2 vss vcas park vdd
 
     # comparator: tail, then both pairs interdigitated abba on shared source strips
     mos pfet_01v8_lvt 24 1 24 tail vpt vdd vdd
@@ -349,7 +355,9 @@ proc trim {side bits} {
     }
     return $::gates
 }
+# a's switches are pinned at code 16: units 0 to 15 on, 16 to 30 off
 proc switch_gate {side k} {
+    if {$side eq "a"} { return [expr {$k < 16 ? "vss" : "vdd"}] }
     set line [expr {[dict exists {7 s1 15 n4 23 s3} $k] ? [dict get {7 s1 15 n4 23 s3} $k] : "g$k"}]
     return trim_$side/$line
 }
@@ -359,7 +367,7 @@ proc logic_rows {gates_a gates_b limit} {
     set rows {{}}
     set width 0
     foreach gate $gates_a twin $gates_b {
-        set items [concat {*}$gate]
+        set items [concat {*}$twin]
         set size [tcl::mathop::+ $::well_gap {*}[lmap item $items { expr {[measure $item] + $::like_gap} }]]
         if {$width + $size > $limit} {
             lappend rows {}
@@ -751,7 +759,8 @@ proc place_trunk {net wanted mirrored} {
 
 load cdc_core
 
-logic_rows [trim a {vss vss vss vss vdd}] [trim b {t0 t1 t2 t3 t4}] \
+# only b has a decoder; a's trim switches are tied to the rails
+logic_rows {} [trim b {t0 t1 t2 t3 t4}] \
     [expr {($array_columns / 2 + 1) * $unit_pitch_x + 2.0}]
 
 start_row array

@@ -53,11 +53,12 @@ Rows in `signoff/pending` are not met or not built yet, each with its reason; `m
 |---|---|---|
 | cdc_bias | xschem/cdc_bias.sch | subthreshold beta multiplier in res_xhigh_po with a start-up leg; gate lines vpb (20 nA mirrors), vpt (comparator tails) and vnb (level shifters) |
 | cdc_vth | xschem/cdc_vth.sch | res_xhigh_po divider with taps at VDD/3 (vth) and VDD/4 (vcas), about 160 pF of accumulation-mode decoupling on vth |
-| cdc_osc | xschem/cdc_osc.sch | pfet_01v8_lvt mirror of 144 fingers (W 0.56 µm, L 10 µm a finger) behind one cascode, PMOS-input five-transistor comparator near 1.2 µA, reset pulse timer and an output pulse of about 5 µs a period |
+| cdc_osc | xschem/cdc_osc.sch | pfet_01v8_lvt mirror of 144 fingers (W 0.56 µm, L 10 µm a finger) behind one cascode, PMOS-input five-transistor comparator near 1.2 µA, reset pulse timer, an output pulse of about 5 µs a period, and a park path that carries the mirror current to ground while the oscillator is off, so that an enable does not kick vpb |
 | cdc_trim | xschem/cdc_trim.sch | 31 mirror units, thermometer-coded from the five bits by a row and column decoder supplied from vdd, one unit and one standard-threshold switch a step, 0.625% a step |
+| cdc_trim_pinned | xschem/cdc_trim_pinned.sch | A's 31 trim units and switches, the same structure as cdc_trim with the switches tied at code 16 and no decoder |
 | cdc_swap | xschem/cdc_swap.sch | transmission-gate crossbar for the charge and sense lines, and the same reset path on each capacitor: a wide switch that opens first and a small hold switch released 50 to 80 ns later by two vpt units |
 | cdc_ls | xschem/cdc_ls.sch | current-mode up-shifter into the always-on domain |
-| cdc_core | layout/cdc_core.tcl, spice/cdc_core.spice | both oscillators, both trim arrays with their decoders, the swap matrix, both reset paths and Cref, drawn in Magic about one axis with B's half the mirror image of A's; the SPICE file is the schematic that LVS holds the drawing to |
+| cdc_core | layout/cdc_core.tcl, spice/cdc_core.spice | both oscillators, both trim arrays with B's decoder, the swap matrix, both reset paths and Cref, drawn in Magic about one axis with B's half the mirror image of A's; the SPICE file is the schematic that LVS holds the drawing to |
 | alswap_cdc | spice/alswap_cdc.spice | core, bias, threshold and level shifters |
 | cdc_ctrl | rtl/cdc_ctrl.sv | counters, conversion sequence, calibration search, time-outs (doc/controller.rst) |
 
@@ -67,28 +68,28 @@ Every device in the oscillator domain has L of 0.35 µm or more, and no own subc
 
 The core is drawn by one Magic script, layout/cdc_core.tcl, from the kit's device generators, and written to build/layout/cdc_core.gds by `make layout` (6 s). It is drawn about a vertical axis: every item of A is placed left of it and B's twin is drawn as its mirror image, so that the lines of A and B have the same lengths and neighbours. Its rows are, from the top:
 
-- the decoders of both trim arrays, in three rows of minimum logic, each gate's pull-up beside its pull-down;
+- B's trim decoder, in rows of minimum logic on B's side, each gate's pull-up beside its pull-down; A's trim switches are tied to the rails at code 16 and need no decoder;
 - one array of 10 rows and 36 columns, with a dummy column at each end and an n-tap ring, holding the 288 mirror units and the 62 trim units. Every net takes places in pairs turned through 180 degrees about the centre, B's places mirror A's, and trim pair j holds units 2j and 2j+1 in its own column, so each set of units has its centroid at the centre and code 16 turns on eight whole pairs. The trim switches, each in its own well on its unit's node, stand below their columns, and vpb leaves over the top of the array;
-- both oscillators, with the two comparators, each input pair interdigitated ABBA, side by side at the axis;
+- both oscillators, with their park paths beside the charge paths, and the two comparators, each input pair interdigitated ABBA, side by side at the axis;
 - the swap matrix of both sides around Cref, which sits on the axis;
 - the reset paths of Cref and Cx, drawn by one procedure and mirrored about the axis.
 
 Each row has a channel of third-metal tracks below it, in which a net of A and its twin of B share a track. The bias lines vpt, vth and vcas run farthest from the row between vdd and vss, so that no switching line runs beside them. Nets that reach several rows or a port climb fourth-metal trunks, placed as mirrored pairs for A and B and for the supplies and bias lines, and the ports are labelled on them (vpb on its strap). doc/cdc_core_layout.png is drawn from the GDS by `make picture`.
 
-signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its sign-off run (11 minutes 24 seconds on 8 cores), extracted with capacitance only, with the wiring summed by layout/wiring.py over `signoff extract` of the same drawing and the units counted in that netlist:
+signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its sign-off run on the present drawing (the three corners of the core bench took 344 s, beside other simulations), extracted with capacitance only, with the wiring summed by layout/wiring.py over the extracted cdc_core of that run:
 
 | Item | Figure |
 |---|---|
-| area (bounding box, 422.0 × 201.0 µm) | 84,835 µm² |
+| area (bounding box) | 79,771 µm² |
 | DRC, KLayout deck and Magic's full rules | 0 errors |
-| LVS against build/netlist/cdc_core.spice | match; 144 units on isum_a and on isum_b, 62 trim units each on its own node, 30 dummies |
+| LVS against build/netlist/cdc_core.spice | match; 144 units on isum_a and on isum_b, 62 trim units each on its own node, 30 dummies, A's trim switches on the rails |
 | wiring on cref | 140.3 fF, of which 86.9 fF is Magic's overlap inside the kit's MIM |
 | wiring on cx | 59.3 fF |
-| wiring on chg_a, sns_a, chg_b, sns_b | 23.6, 37.9, 23.8, 38.0 fF |
-| wiring on isum_a, isum_b | 269.9, 297.0 fF, of which 58.6 and 57.5 fF to vpb |
-| core_period_match (limit ±0.31%, half a trim step) | -0.011% tt, -0.165% ss_cold, +0.037% ff_hot; schematic -0.026%, -0.067%, -0.024% (signoff sim) |
+| wiring on chg_a, sns_a, chg_b, sns_b | 24.6, 38.0, 24.8, 38.1 fF |
+| wiring on isum_a, isum_b | 269.6, 297.1 fF, of which 58.6 and 57.5 fF to vpb |
+| core_period_match (limit ±0.31%, half a trim step) | -0.027% tt, +0.034% ss_cold, +0.033% ff_hot |
 
-`python3 layout/wiring.py build/extracted/cdc_core.spice NET...` sums an extracted net's capacitance. The planted fault tests/faults/dummy_column.patch turns the last active column of the array into dummies and is caught by LVS.
+`python3 layout/wiring.py NETLIST NET...` sums the capacitance of nets in an extracted netlist, such as build/signoff/cdc_core/netlists/cdc_core.spice after a sign-off run. The planted fault tests/faults/dummy_column.patch turns the last active column of the array into dummies and is caught by LVS.
 
 ## Building and testing
 
