@@ -244,7 +244,7 @@ The shortest benches of each block were run once on the schematic, as merged bef
      - -0.83
      - not finished within 30 minutes
 
-The bias starts and every conversion that finished lies within ±2 counts. Two cases miss. At ss_passives_low the comparator delay reads 0.92% of Tref against the 0.8% that the specification sets at 0.9 V, slow, 0 C: low poly resistance raises the bias current, and Tref falls to 28 µs while the delay stays near 260 ns. It is listed in signoff/pending (``crossing_comparator_delay``). The convert bench at 1.8 V held 100 ns time steps through a conversion of up to 4.8 ms and ran out of time at both 1.8 V crossings; its maximum step is now 250 ns, and those two runs are to be repeated. The comparator bench's fixed 0.9 ms window is too short for the first 30 pF period at ss, 1.8 V, so that crossing gives it no figure.
+The bias starts and every conversion that finished lies within ±2 counts. Two cases miss. At ss_passives_low the comparator delay reads 0.92% of Tref against the 0.8% that the specification sets at 0.9 V, slow, 0 C: low poly resistance raises the bias current, and Tref falls to 28 µs while the delay stays near 260 ns. It is listed in signoff/pending (``crossing_runs``). The convert bench at 1.8 V held 100 ns time steps through a conversion of up to 4.8 ms and ran out of time at both 1.8 V crossings; its maximum step is now 250 ns, and those two runs are to be repeated. The comparator bench's fixed 0.9 ms window is too short for the first 30 pF period at ss, 1.8 V, so that crossing gives it no figure.
 
 Device bypass in the solver
 ---------------------------
@@ -275,3 +275,23 @@ Reset lines beside vpt
 ----------------------
 
 With every line of A and B mirrored and the ramp nets matched to 0.2 fF (chg 23.6 against 23.8 fF, sns 37.9 against 38.0 fF, 1.31 and 1.69 fF from each to cref on both sides), the core bench still read B's period 0.159% below A's at tt, with A's period drifting 0.152% between its two turns, against -0.026% and 0.021% on the schematic (signoff sim of the core bench). A deck with two copies of the extracted core, one running A alone on Cref and the other B alone, read B 0.181% fast in steady state, so the difference lay in the drawing and not in the bench's waits. rst_a coupled 16.8 fF to vpt and rst_b 11.7 fF. In the reset row both reset lines run the row's length to reach both reset paths, so they cannot take mirrored tracks, and one of them ran beside vpt. Every reset pulse kicks vpt, which sets the pulse timers' refill and the hold delay of the reset paths. The bias lines vpt, vth and vcas now run farthest from the row in every channel, between vdd and vss, with their trunks in mirrored pairs. The reset lines then couple 0.61 and 0.62 fF to vpt, and the two copies read B 0.009% fast. The sign-off run of signoff/cdc_core.toml gives -0.011% at tt, -0.165% at ss_cold and +0.037% at ff_hot, against -0.026% and -0.067% on the schematic at tt and ss_cold (signoff sim).
+
+Probe of a milliohm on the extracted core
+-----------------------------------------
+
+The ratio decks forced the capacitor nets and the charge and sense lines through 1 mΩ during the probe run. On the schematic this cost nothing, but with the extracted core ngspice took steps near 1 ps from the first nanoseconds of the power-up, and the 30 pF deck had reached 0.17 µs after 300 s (own runs of the deck that the sign-off wrote, at tt, with rusage). The same deck with the probe off, or with 1 Ω or 1 kΩ in place of 1 mΩ, took 41 to 48 points over the first 3 µs, as the schematic does. A conductance of 1000 S beside the femtofarads of the extracted nets leaves the solver's error estimate to round-off. The probe now forces through 1 Ω, which lets 30 pF follow its level within 30 ps; the charge is read 1 µs after the level stops, so the figure does not depend on it.
+
+Fingered devices against separate units
+---------------------------------------
+
+On the redrawn core, A's period on Cref read 63.7 µs at ss_cold and 50.6 µs at tt against 48.4 µs on the schematic at ss_cold (core bench, sign-off run of signoff/cdc_core.toml and signoff sim --schematic), while B over A still met its row. The ramp on Cref rose at 4,807 V/s against 6,266 V/s with vpb, vth and vcas equal to 0.1 mV (own transient of both decks at ss_cold), so the extracted mirror gave 23% less current from the same vpb. The bias's diode was one device of 160 fingers (W 89.6 µm, nf 160) and the schematic's mirror one of 144 fingers, but the drawing, like the extraction, has 144 separate units of W 0.56 µm. In the kit's model with ngspice's hsa mode, one unit of a fingered device carries more current than a lone device of the same size: at ss, 0 C and 0.45 V of gate drive, 0.394 nA a finger for nf 144, 0.361 nA for nf 2, and 0.329 nA for a lone unit, the same with mult 144 (own operating points). A mirror ratio between a fingered bias and drawn units was therefore off by 20%. The bias's two mirror devices (MP1, MP2), its start-up sense device (MS2) and the oscillator's mirror (MM) are now separate units written with mult, as the core draws them and as the bias must be drawn, so the schematic and the drawing carry the same ratio. A's period on the extracted core then read 52.4 µs at ss_cold and 50.6 µs at tt, against 47.6 µs and 45.8 µs on the schematic, and B over A +0.033% and +0.047% (sign-off run of signoff/cdc_core.toml, signoff sim --schematic). The 10% that remains is the wiring on Cref, 140 fF of which Magic counts 87 fF inside the MIM capacitor, and on the ramp lines.
+
+Extracted core too slow for the converter benches
+--------------------------------------------------
+
+With the extracted core as the cell of the converter benches, the 5 pF, 2 pF and 30 pF ratio decks and the convert deck each ran past 30 minutes at tt (signoff sim), against 1.5 minutes for the 30 pF deck and 11 minutes for the convert deck on the schematic. Over the first 40 µs the 5 pF deck took 2,352 time points and 39.7 s on the extracted core against 1,147 points and 8.3 s on the schematic, with 2.6 ms against 1.1 ms a Newton iteration; with its net probe on, 33 iterations a point (own runs with rusage). Three changes were tried: the KLU solver, A's trim pinned without its decoder (146 devices fewer), and the probe's forcing resistance raised from 1 mΩ to 1 Ω, which removed the picosecond steps but not the rest. The alswap configuration therefore still simulates the schematic core, and the drawn core is judged in signoff/cdc_core.toml on its own row; the pending list carries the extracted runs under extracted_core.
+
+Operating point error after the unit change
+-------------------------------------------
+
+With the bias's mirrors written as separate units, the convert deck at tt finished its conversion (count 40 against an ideal 39.72), but the run was void: the first plain Newton attempt of the operating point tried 5.9e256 inside the body source of one of the bias's res_xhigh_po resistors, ngspice printed an error, and gmin stepping then found the point (signoff sim of the convert bench at tt). With ngspice's noopiter option the operating point goes straight to gmin stepping, and the same deck's operating point gave no error (own run with the sign-off's hsa mode). Every deck of the alswap configuration now takes that option. All decks start with vdd at 0 V, where the operating point has one solution, so the path to it does not change a figure.

@@ -137,9 +137,34 @@ Review of the first cut
      - Trim units are single 5.6 µm² devices, so a binary step from 15 to 16 spreads about 1 LSB by the hand figure from A_VT (0.50 LSB in the kit's model).
      - serious
      - Thermometer-coded trim, one mirror unit a step.
-     - ``make trim-sweep`` at ss_cold (doc/results/trim_sweep.csv), and bench ``trim`` with 30 seeds at ss_cold (rows ``trim_in_range``, ``trim_residual``, ``trim_spread``); the trim rows on the extracted core follow once it is drawn.
+     - ``make trim-sweep`` at ss_cold (doc/results/trim_sweep.csv), and bench ``trim`` with 30 seeds at ss_cold (rows ``trim_in_range``, ``trim_residual``, ``trim_spread``), on the schematic core; the trim rows on the extracted core are pending under extracted_core.
    * - D8
      - The schematics were written by a generator from text netlists, as grids of devices with a label on every pin.
      - moderate
      - The generator and its text netlists were removed, and the .sch files are the sources. cdc_trim was redrawn with wires; the other leaves keep their labelled form until they are redrawn in signal-flow order.
      - LVS of the drawn core against the netlists of the schematics (signoff/cdc_core.toml, check lvs).
+
+
+Found in the project's own runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - The bias's mirror devices and the oscillator's mirror were single devices of 160 and 144 fingers in the schematics, while the core draws 144 separate units. In the kit's model a finger of a fingered device carries about 20% more current than a lone unit at ss_cold, so the drawn core ran 23% slow from the schematic's vpb (A's period 63.7 µs against 48.4 µs at ss_cold).
+     - serious
+     - MP1, MP2 and MS2 of cdc_bias and MM of cdc_osc are separate units written with mult, as they are drawn.
+     - bench ``core`` of signoff/cdc_core.toml on the extracted core, whose A period is printed beside the row; the alswap benches on the extracted core are pending (extracted_core).
+   * - P2
+     - A probe that forced nets through 1 mΩ made the extracted core take picosecond steps, so every ratio deck timed out on it.
+     - moderate
+     - The probe forces through 1 Ω.
+     - own runs of the 30 pF deck on the extracted netlist (doc/design_notes.rst, Probe of a milliohm on the extracted core).
+

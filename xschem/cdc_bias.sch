@@ -76,12 +76,12 @@ C {opin.sym} -400 -540 0 0 {name=p3 lab=vpb}
 C {opin.sym} -400 -510 0 0 {name=p4 lab=vpt}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=vnb}
 T {core} 0 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MP1 L=10 W=89.6 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=MP1 L=10 W=0.56 nf=1 mult=160 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -350 1 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -40 -300 0 0 {name=l2 lab=vpb}
 C {lab_pin.sym} 20 -250 3 1 {name=l3 lab=vpb}
 C {lab_pin.sym} 40 -300 0 1 {name=l4 lab=vdd}
-T {160 units of W 0.56 L 10: the oscillator mirror unit, so vpb copies 1:1} 110 -320 0 0 0.2 0.2 {}
+T {160 separate units of W 0.56 L 10, as the core draws its mirror units: fingers of one device model stronger} 110 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -100 0 0 {name=MN5 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -150 1 1 {name=l5 lab=vpb}
 C {lab_pin.sym} -40 -100 0 0 {name=l6 lab=vnb}
@@ -94,7 +94,7 @@ C {lab_pin.sym} -40 100 0 0 {name=l10 lab=vnb}
 C {lab_pin.sym} 20 150 3 1 {name=l11 lab=ns}
 C {lab_pin.sym} 40 100 0 1 {name=l12 lab=vss}
 T {8 fingers of MN1: K = 8 sets UT ln 8 across the resistors} 110 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MP2 L=10 W=89.6 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -300 0 0 {name=MP2 L=10 W=0.56 nf=1 mult=160 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -350 1 1 {name=l13 lab=vdd}
 C {lab_pin.sym} 460 -300 0 0 {name=l14 lab=vpb}
 C {lab_pin.sym} 520 -250 3 1 {name=l15 lab=vnb}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 1020 150 3 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1040 100 0 1 {name=l44 lab=vss}
 T {W 2.2 L 2: MN1 copy for the 50 nA of MP3} 1110 80 0 0 0.2 0.2 {}
 T {start-up} 1500 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=MS2 L=10 W=2.8 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 -300 0 0 {name=MS2 L=10 W=0.56 nf=1 mult=5 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -350 1 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 1460 -300 0 0 {name=l46 lab=vpb}
 C {lab_pin.sym} 1520 -250 3 1 {name=l47 lab=x}

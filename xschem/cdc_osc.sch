@@ -204,12 +204,12 @@ C {lab_pin.sym} 20 230 3 1 {name=l15 lab=vss}
 C {lab_pin.sym} 40 180 0 1 {name=l16 lab=vss}
 T {as MEN2} 110 160 0 0 0.2 0.2 {}
 T {charge path} 600 -420 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MM L=10 W=80.64 nf=144 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=MM L=10 W=0.56 nf=1 mult=144 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -350 1 1 {name=l17 lab=vdd}
 C {lab_pin.sym} 560 -300 0 0 {name=l18 lab=vpb}
 C {lab_pin.sym} 620 -250 3 1 {name=l19 lab=isum}
 C {lab_pin.sym} 640 -300 0 1 {name=l20 lab=vdd}
-T {144 units of w 0.56 l 10 at 125 pa, as the vpb reference} 710 -320 0 0 0.2 0.2 {}
+T {144 separate units of w 0.56 l 10 at 125 pa, drawn apart in the array, as the vpb reference} 710 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -140 0 0 {name=MS L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -190 1 1 {name=l21 lab=isum}
 C {lab_pin.sym} 560 -140 0 0 {name=l22 lab=disable}

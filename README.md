@@ -76,7 +76,7 @@ The core is drawn by one Magic script, layout/cdc_core.tcl, from the kit's devic
 
 Each row has a channel of third-metal tracks below it, in which a net of A and its twin of B share a track. The bias lines vpt, vth and vcas run farthest from the row between vdd and vss, so that no switching line runs beside them. Nets that reach several rows or a port climb fourth-metal trunks, placed as mirrored pairs for A and B and for the supplies and bias lines, and the ports are labelled on them (vpb on its strap). doc/cdc_core_layout.png is drawn from the GDS by `make picture`.
 
-signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its sign-off run on the present drawing (the three corners of the core bench took 344 s, beside other simulations), extracted with capacitance only, with the wiring summed by layout/wiring.py over the extracted cdc_core of that run:
+signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its sign-off run on the present drawing (the three corners of the core bench took 310 s, beside other simulations), extracted with capacitance only, with the wiring summed by layout/wiring.py over the extracted cdc_core of that run:
 
 | Item | Figure |
 |---|---|
@@ -87,7 +87,8 @@ signoff/cdc_core.toml holds the drawing checks and one row on the core alone (be
 | wiring on cx | 59.3 fF |
 | wiring on chg_a, sns_a, chg_b, sns_b | 24.6, 38.0, 24.8, 38.1 fF |
 | wiring on isum_a, isum_b | 269.6, 297.1 fF, of which 58.6 and 57.5 fF to vpb |
-| core_period_match (limit ±0.31%, half a trim step) | -0.027% tt, +0.034% ss_cold, +0.033% ff_hot |
+| core_period_match (limit ±0.31%, half a trim step) | +0.047% tt, +0.033% ss_cold, +0.049% ff_hot; schematic -0.025% tt, -0.068% ss_cold (signoff sim) |
+| A's period on Cref at code 16 | 50.6 µs tt, 52.4 µs ss_cold, 45.4 µs ff_hot; schematic 45.8 µs tt, 47.6 µs ss_cold |
 
 `python3 layout/wiring.py NETLIST NET...` sums the capacitance of nets in an extracted netlist, such as build/signoff/cdc_core/netlists/cdc_core.spice after a sign-off run. The planted fault tests/faults/dummy_column.patch turns the last active column of the array into dummies and is caught by LVS.
 
