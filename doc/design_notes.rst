@@ -295,3 +295,8 @@ Operating point error after the unit change
 -------------------------------------------
 
 With the bias's mirrors written as separate units, the convert deck at tt finished its conversion (count 40 against an ideal 39.72), but the run was void: the first plain Newton attempt of the operating point tried 5.9e256 inside the body source of one of the bias's res_xhigh_po resistors, ngspice printed an error, and gmin stepping then found the point (signoff sim of the convert bench at tt). With ngspice's noopiter option the operating point goes straight to gmin stepping, and the same deck's operating point gave no error (own run with the sign-off's hsa mode). Every deck of the alswap configuration now takes that option. All decks start with vdd at 0 V, where the operating point has one solution, so the path to it does not change a figure.
+
+Trim bench sample without a third edge
+--------------------------------------
+
+In the sign-off run of .ci/run on a clean clone after the mirror units were written as separate devices, sample 8 of the trim bench at ss_cold timed A and B at code 0, then saw B's second edge at code 16 at 1.4728 ms and no third before that phase ended at 1.6 ms, although the periods of that sample were near 50 to 56 µs. The run is void, so trim_in_range and trim_residual have no figure and stand in signoff/pending. The cause is not found yet.
