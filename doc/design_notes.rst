@@ -294,7 +294,7 @@ With the extracted core as the cell of the converter benches, the 5 pF, 2 pF and
 Operating point error after the unit change
 -------------------------------------------
 
-With the bias's mirrors written as separate units, the convert deck at tt finished its conversion (count 40 against an ideal 39.72), but the run was void: the first plain Newton attempt of the operating point tried 5.9e256 inside the body source of one of the bias's res_xhigh_po resistors, ngspice printed an error, and gmin stepping then found the point (signoff sim of the convert bench at tt). With ngspice's noopiter option the operating point goes straight to gmin stepping, and the same deck's operating point gave no error (own run with the sign-off's hsa mode). Every deck of the alswap configuration now takes that option. All decks start with vdd at 0 V, where the operating point has one solution, so the path to it does not change a figure.
+With the bias's mirrors written as separate units, the convert deck at tt finished its conversion (count 40 against an ideal 39.72), but the run was void: the first plain Newton attempt of the operating point tried 5.9e256 inside the body source of one of the bias's res_xhigh_po resistors, ngspice printed an error, and gmin stepping then found the point (signoff sim of the convert bench at tt). With ngspice's noopiter option the operating point goes straight to gmin stepping, and the same deck's operating point gave no error (own run with the sign-off's hsa mode). Every deck of the alswap configuration now takes that option. All decks start with vdd at 0 V, but the option still moved figures at ss_cold and ff_hot: in the sign-off run of .ci/run on a clean clone, ratio_5p read -1.161% at ff_hot against -1.184% in a signoff sim without it, ratio_2p +0.221% at ss_cold against +0.197%, and node_capacitance 11.97 fF at ff_hot against 12.02 fF, while the tt figures agreed to every printed digit. So the two paths do not reach the same starting state at those corners; which state is nearer a real power-up has not been examined. The README's figures come from the sign-off run with the option.
 
 Trim bench sample without a third edge
 --------------------------------------

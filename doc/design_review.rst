@@ -161,7 +161,7 @@ Found in the project's own runs
      - The bias's mirror devices and the oscillator's mirror were single devices of 160 and 144 fingers in the schematics, while the core draws 144 separate units. In the kit's model a finger of a fingered device carries about 20% more current than a lone unit at ss_cold, so the drawn core ran 23% slow from the schematic's vpb (A's period 63.7 µs against 48.4 µs at ss_cold).
      - serious
      - MP1, MP2 and MS2 of cdc_bias and MM of cdc_osc are separate units written with mult, as they are drawn.
-     - bench ``core`` of signoff/cdc_core.toml on the extracted core, whose A period is printed beside the row; the alswap benches on the extracted core are pending (extracted_core).
+     - No row fails on this case yet: core_period_match compares B with A, which share the fault, and was met before and after the fix. Bench ``core`` of signoff/cdc_core.toml prints A's period on the extracted core beside the row (63.7 µs at ss_cold before, 52.4 µs after, against 47.6 µs on the schematic); the alswap benches that would judge the absolute current on the extracted core are pending (extracted_core).
    * - P2
      - A probe that forced nets through 1 mΩ made the extracted core take picosecond steps, so every ratio deck timed out on it.
      - moderate

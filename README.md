@@ -24,23 +24,23 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic core in ngspice, with the controller in co-simulation where named, from `signoff sim` runs of each bench alone at the corner shown, on the circuit of this commit (the mirror units written as separate devices). The figures marked (previous) come from earlier runs, before that change: the trim rows over 30 seeds, vth_kick at tt and ff_hot, bias_startup at tt and ff_hot and convert at ff_hot from the sign-off run of the former commit, crossing, logic and flow from theirs. No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core), and the drawn core's own figures are under Layout of the core.
+Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` on a clean clone with an empty HOME, after the mirror units were written as separate devices (32.6 minutes on 8 cores). The 30-seed trim figures marked (previous) come from the sign-off run before that change, because one seed of the present run gave no figure (signoff/pending). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core), and the drawn core's own figures are under Layout of the core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| convert_tt, convert_corners: code minus 16 Cx/Cref (code) | ±1.5 counts (tt), ±2 | +0.28 (40) | -0.43 (35) | -0.16 (45) (previous) | convert |
-| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -0.95% | -0.84% | -1.18% | ratio |
-| ratio_2p (project row) | ±2.0% | -0.01% | +0.20% | -0.19% | ratio_2p |
-| ratio_30p (project row) | ±2.0% | -1.46% | -1.64% | -1.72% | ratio_30p |
-| node_capacitance (project row, pending) | 12 fF | 11.93 fF | 14.79 fF | 12.02 fF | ratio_30p |
-| comparator_delay (row at ss_cold) | 0.8% of Tref | 0.21% | 0.58% | 0.17% | comparator |
-| reset_residual at 30 pF (project row, pending) | ±0.01% of vth | -0.172% | -0.129% | -0.198% | comparator |
-| vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV (previous) | 0.061 mV | 0.126 mV (previous) | pair |
-| trim_in_range, trim_residual, trim_spread | 1, ±0.5%, reported | | 2 seeds: both in range, residual -0.286% to -0.270%; 30 seeds (previous): 30 in range, -0.237% to +0.266%, sigma 2.22% | | trim |
-| bias_startup | 200 µs | 92.0 µs (previous) | 102.4 µs | 72.1 µs (previous) | startup |
-| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 2.58 pA, 0.999 (previous) | crossing |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits (previous) | | | logic |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.36 ns, 0.159 ns, 0 (previous) | | | flow |
+| convert_tt, convert_corners: code minus 16 Cx/Cref (code) | ±1.5 counts (tt), ±2 | +0.28 (40) | -0.43 (35) | -0.88 | convert |
+| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -0.95% | -0.86% | -1.16% | ratio |
+| ratio_2p (project row) | ±2.0% | -0.01% | +0.22% | -0.21% | ratio_2p |
+| ratio_30p (project row) | ±2.0% | -1.46% | -1.62% | -1.72% | ratio_30p |
+| node_capacitance (project row, pending) | 12 fF | 11.93 fF | 14.79 fF | 11.97 fF | ratio_30p |
+| comparator_delay (row at ss_cold) | 0.8% of Tref | | 0.59% | | comparator |
+| reset_residual at 30 pF (project row, pending) | ±0.01% of vth | -0.172% | -0.127% | -0.196% | comparator |
+| vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV | 0.061 mV | 0.126 mV | pair |
+| trim_in_range, trim_residual (pending), trim_spread | 1, ±0.5%, reported | | seed 8 of 30 gave no figure; 30 seeds (previous): 30 in range, -0.237% to +0.266%, sigma 2.22% | | trim |
+| bias_startup | 200 µs | 90.5 µs | 102.4 µs | 67.4 µs | startup |
+| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 2.58 pA, 0.999 | crossing |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.93 ns, 0.160 ns, 0 | | | flow |
 | supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.21% | | | supply |
 | power at 1.8 V, 10 pF | 12 µW | 5.81 µW | | | power |
 
