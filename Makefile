@@ -6,16 +6,18 @@ PYTHON ?= python3
 XSCHEM_HOME := $(CURDIR)/build/home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlist layout picture cosim logic flow test trim-sweep crossings check clean
+.PHONY: all netlist layout picture schematic-picture cosim logic flow test trim-sweep crossings check clean
 .DELETE_ON_ERROR:
 
 all: netlist layout cosim test
 
 netlist: $(NETLISTS)
 
+# no global labels (vdd.sym, gnd.sym): they would join the supplies of every copy of a block
 build/netlist/%.spice: xschem/%.sch xschemrc | build/netlist $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/netlist --netlist_filename $*.spice $<
 	grep -q '^\.subckt $* ' $@
+	! grep -qi '^\.global' $@
 
 # drawn core, and the schematic that LVS holds it to
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -34,6 +36,14 @@ picture: doc/cdc_core_layout.png
 
 doc/cdc_core_layout.png: build/layout/cdc_core.gds layout/picture.py
 	$(or $(PYTHON_EXE),$(PYTHON)) layout/picture.py $< $@
+
+# the oscillator's schematic for the datasheet, through xschem's svg export and rsvg-convert
+schematic-picture: doc/cdc_osc.png
+
+doc/cdc_osc.png: xschem/cdc_osc.sch xschemrc doc/schematic_picture.py
+	$(PYTHON) doc/schematic_picture.py $< $@ 4000
+
+include doc/plots.mk
 
 cosim: build/cosim/cdc_ctrl.vvp
 
@@ -62,6 +72,8 @@ CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high
 crossings: netlist build/netlist/cdc_core.spice
 	signoff sim benches/crossings.toml startup comparator convert --corner $(CROSSINGS) --schematic -j 4 --out build/crossings
 	signoff sim benches/crossings.toml trim --corner $(CROSSINGS) --schematic --samples 2 -j 4 --out build/crossings_trim
+
+include model/records.mk
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -33,10 +33,12 @@ xdut vdd vaon 0 cx en_a en_b s_acref s_acx s_bcref s_bcx t0 t1 t2 t3 t4 osc_a os
 cosc_a osc_a 0 5f
 cosc_b osc_b 0 5f
 
-* The 30 pF ramp from power-up ends near 0.7 ms at every corner, so its first reset is the one checked.
+* The 30 pF ramp from power-up ends near 0.7 ms at the three corners of the sign-off, but its
+* length goes with vth, and at 1.8 V on a slow bias it ends just after 0.9 ms, so the run is
+* stretched above 1 V. Its first reset is the one checked.
 .save v(vdd) v(xdut.vth) v(xdut.xcore.cref) v(xdut.xcore.rst_a) v(cx) v(xdut.xcore.rst_b) i(vvdd)
 * The residual is a few tens of microvolts, which longer steps move by as much again.
-.tran 20n 0.9m 0 20n
+.tran 20n {0.9m*max(1, vdd/1.0)} 0 20n
 
 .control
 set num_threads=1

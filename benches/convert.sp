@@ -17,18 +17,21 @@ vvaon vaon 0 pwl(0 0 10u {vaon})
 * sensor, off chip
 csensor cx 0 {cx}
 
-* clock, reset and start from pins with 1k source impedance and 5 ns edges
-vclock clock_source 0 pulse(0 {vaon} 0.5u 5n 5n 495n 1u)
+* clock, reset and start from pins with 1k source impedance and 5 ns edges. The host starts the
+* clock 50 us before the start, with the controller held in reset until 40 us before it: the
+* controller is idle while the supply and vth settle, and the clock's edges set most of the
+* solver's time points (design notes, Clock during the convert bench's settle)
+vclock clock_source 0 pulse(0 {vaon} {tstart - 50u + 0.5u} 5n 5n 495n 1u)
 rclock clock_source clk 1k
 cclock clk 0 20f
-vreset reset_source 0 pwl(0 0 20u 0 20.005u {vaon})
+vreset reset_source 0 pwl(0 0 {tstart - 40u} 0 {tstart - 40u + 5n} {vaon})
 rreset reset_source rst_n 1k
 creset rst_n 0 20f
 vstart start_source 0 pwl(0 0 {tstart} 0 {tstart + 5n} {vaon} {tstart + 3u} {vaon} {tstart + 3.005u} 0)
 rstart start_source start 1k
 cstart start 0 20f
 
-* static inputs: preset 16, trim_load high, trim_in 16, recal low
+* static inputs: preset 16, trim_load high, trim_in 16, recal, chop and cal_each low
 vhigh high 0 pwl(0 0 10u {vaon})
 rhigh high tie1 1k
 rlow tie0 0 1k
@@ -40,9 +43,9 @@ rlow tie0 0 1k
 .model flag dac_bridge out_low=0 out_high=1 t_rise=50n t_fall=50n
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cdc_ctrl.vvp"]
 
-arx [osc_b osc_a tie0 tie1 tie0 tie0 tie0 tie0 tie1 tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie1 tie0 tie0 tie0 tie0 start rst_n clk]
-+ [d_osc_b d_osc_a d_recal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_trim_load d_p11 d_p10 d_p9 d_p8 d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_start d_rst_n d_clk] receiver
-actrl [d_osc_b d_osc_a d_recal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_trim_load d_p11 d_p10 d_p9 d_p8 d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_start d_rst_n d_clk]
+arx [tie0 tie0 osc_b osc_a tie0 tie1 tie0 tie0 tie0 tie0 tie1 tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie1 tie0 tie0 tie0 tie0 start rst_n clk]
++ [d_cal_each d_chop d_osc_b d_osc_a d_recal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_trim_load d_p11 d_p10 d_p9 d_p8 d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_start d_rst_n d_clk] receiver
+actrl [d_cal_each d_chop d_osc_b d_osc_a d_recal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_trim_load d_p11 d_p10 d_p9 d_p8 d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_start d_rst_n d_clk]
 + [d_s_bcx d_s_bcref d_s_acx d_s_acref d_en_b d_en_a d_err d_done d_busy d_t4 d_t3 d_t2 d_t1 d_t0
 + d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0] controller
 atx [d_s_bcx d_s_bcref d_s_acx d_s_acref d_en_b d_en_a d_t4 d_t3 d_t2 d_t1 d_t0]

@@ -1,20 +1,17 @@
 """A on Cref, then B on Cref at codes 0, 16 and 31, in one transient of one mismatch sample."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.append(str(ROOT / "benches"))
+
+from spicerun import BenchError, failed_measures, pwl, require, run, values_of  # noqa: E402
+
 CODES = (0, 16, 31)
 SKIPPED = 1
 TIMED = 1
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-
-class BenchError(Exception):
-    pass
 
 
 def phases(vdd):
@@ -29,22 +26,16 @@ def phases(vdd):
     return found
 
 
-def control_sources(steps, vaon, edge=5e-9):
+def control_sources(steps, vaon):
     """A PWL source for each control pin, through 1 kOhm, from the phases' levels."""
     pins = ["en_a", "en_b", "s_acref", "s_acx", "s_bcref", "s_bcx", "t0", "t1", "t2", "t3", "t4"]
     lines = []
     for pin in pins:
         points = [(0.0, 0.0)]
         for _, begin, _, controls in steps:
-            if pin.startswith("t"):
-                level = controls["code"] >> int(pin[1]) & 1
-            else:
-                level = controls.get(pin, 0)
-            volts = level * vaon
-            if points[-1][1] != volts:
-                points += [(begin, points[-1][1]), (begin + edge, volts)]
-        text = " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points)
-        lines += [f"vd_{pin} d_{pin} 0 pwl({text})", f"rd_{pin} d_{pin} {pin} 1k"]
+            level = controls["code"] >> int(pin[1]) & 1 if pin.startswith("t") else controls.get(pin, 0)
+            points.append((begin, level * vaon))
+        lines += [f"vd_{pin} d_{pin} 0 pwl({pwl(points)})", f"rd_{pin} d_{pin} {pin} 1k"]
     return lines
 
 
@@ -64,7 +55,11 @@ def deck(header, netlist, vdd, vaon):
         "cosc_a osc_a 0 5f",
         "cosc_b osc_b 0 5f",
         ".save v(xdut.xcore.rst_a) v(xdut.xcore.rst_b)",
-        f".tran 50n {steps[-1][2]:.9g} 0 100n",
+        # at the default 1e-3 one ss_cold sample drove B's mirror feed to -0.7 V after a reset
+        # and stopped the oscillator, a solver error that 1e-4 does not make (design notes)
+        ".options reltol=1e-4",
+        # 1 us, not 100 ns: an ss_cold sample read the same edges to six digits at both (design notes)
+        f".tran 50n {steps[-1][2]:.9g} 0 1u",
     ]
     for name, begin, _, _ in steps:
         node = "rst_a" if name == "a" else "rst_b"
@@ -74,18 +69,15 @@ def deck(header, netlist, vdd, vaon):
 
 
 def periods(log, vdd):
-    """{phase: period in s} from an ngspice log; a missing or late edge fails."""
-    values = {}
-    for name, value in re.findall(rf"(?m)^(\w+_edge\d+)\s*=\s*({NUMBER})", log):
-        values[name.lower()] = float(value)
+    """{phase: period in s} from an ngspice log; a missing, failed or late edge fails."""
+    values, failed = values_of(log), failed_measures(log)
     found = {}
     for name, _, stop, _ in phases(vdd):
-        first, last = f"{name}_edge{SKIPPED + 1}", f"{name}_edge{SKIPPED + 1 + TIMED}"
-        if first not in values or last not in values:
-            raise BenchError(f"phase {name}: no edges {first} and {last} in the log")
-        if not values[first] < values[last] <= stop:
-            raise BenchError(f"phase {name}: edges at {values[first]:.6g} s and {values[last]:.6g} s fall outside the phase")
-        found[name] = (values[last] - values[first]) / TIMED
+        names = [f"{name}_edge{SKIPPED + 1}", f"{name}_edge{SKIPPED + 1 + TIMED}"]
+        first, last = require(values, names, failed)
+        if not first < last <= stop:
+            raise BenchError(f"phase {name}: edges at {first:.6g} s and {last:.6g} s fall outside the phase")
+        found[name] = (last - first) / TIMED
     return found
 
 
@@ -114,13 +106,8 @@ def figures(period_a, period_b):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd, vaon = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VAON"])
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vaon)
-    (folder / "trim.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "trim.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise BenchError(f"ngspice exited with {done.returncode}; see trim.log")
-    found = periods(done.stdout, vdd)
+    log = run(folder, "trim", deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], vdd, vaon))
+    found = periods(log, vdd)
     result = figures(found["a"], {code: found[f"b{code}"] for code in CODES})
     print(f"tref_a_us = {found['a'] * 1e6:.6g}")
     for code in CODES:

@@ -1,7 +1,6 @@
 """Charge currents of both oscillators at every trim code, over fixed mismatch seeds."""
 
 import argparse
-import math
 import os
 import re
 import statistics

@@ -218,7 +218,7 @@ The ratio bench ran the 2, 5 and 30 pF converters in one transient. On the first
 Corners beyond the sign-off's
 -----------------------------
 
-The shortest benches of each block were run once on the schematic, as merged before the park switch and A's pinned trim units, at four crossings that the specification's ranges allow (``make crossings``, benches/crossings.toml): ss at 1.8 V and 0 C (ss_high_supply), ff at 0.9 V and 70 C (ff_low_supply), ss transistors with res and cap low at 0.9 V and 0 C (ss_passives_low), and ff transistors with res and cap high at 1.8 V and 70 C (ff_passives_high). The trim bits driven from 1.6 V with vdd at 1.8 V, ff, 70 C are the crossing bench itself, at ff_hot in the sign-off.
+The shortest benches of each block were run once on the schematic at four crossings that the specification's ranges allow (``make crossings``, benches/crossings.toml): ss at 1.8 V and 0 C (ss_high_supply), ff at 0.9 V and 70 C (ff_low_supply), ss transistors with res and cap low at 0.9 V and 0 C (ss_passives_low), and ff transistors with res and cap high at 1.8 V and 70 C (ff_passives_high). The trim bits driven from 1.6 V with vdd at 1.8 V, ff, 70 C are the crossing bench itself, at ff_hot in the sign-off. The figures below are from signoff sim of the startup, comparator and convert benches at the four crossings on the present circuit, with the comparator bench's stretched window and the convert deck's 250 ns maximum step.
 
 .. list-table::
    :header-rows: 1
@@ -229,22 +229,29 @@ The shortest benches of each block were run once on the schematic, as merged bef
      - ss_passives_low
      - ff_passives_high
    * - startup: settle (µs), final bias (nA)
-     - 100.2, 14.7
-     - 73.3, 23.4
-     - 78.0, 20.0
-     - 88.6, 17.7
+     - 98.6, 14.7
+     - 68.9, 23.7
+     - 77.4, 20.0
+     - 81.1, 18.0
    * - comparator: delay (% of Tref), 30 pF start (% of vth)
-     - no figure: the 30 pF ramp had not ended within the bench's 0.9 ms
-     - 0.24, -0.134
-     - 0.92, -0.124
-     - 0.08, -0.203
+     - 0.106, -0.199
+     - 0.231, -0.131
+     - 0.941, -0.118
+     - 0.077, -0.204
    * - convert: code minus 16 Cx/Cref (counts)
-     - not finished within 30 minutes
+     - -0.44
      - -0.86
      - -0.83
-     - not finished within 30 minutes
+     - -0.46
+   * - trim, 2 samples: residual at the best code (%)
+     - -0.285, +0.208
+     - -0.193, +0.242
+     - -0.171, -0.063
+     - -0.265, -0.042
 
-The bias starts and every conversion that finished lies within ±2 counts. Two cases miss. At ss_passives_low the comparator delay reads 0.92% of Tref against the 0.8% that the specification sets at 0.9 V, slow, 0 C: low poly resistance raises the bias current, and Tref falls to 28 µs while the delay stays near 260 ns. It is listed in signoff/pending (``crossing_runs``). The convert bench at 1.8 V held 100 ns time steps through a conversion of up to 4.8 ms and ran out of time at both 1.8 V crossings; its maximum step is now 250 ns, and those two runs are to be repeated. The comparator bench's fixed 0.9 ms window is too short for the first 30 pF period at ss, 1.8 V, so that crossing gives it no figure.
+A second look at ff, 0.9 V, 70 C came from the model, whose chopped cross-supply read at ff_hot missed 2.5%. The ratio deck at 30 pF, run at ff_low_supply, reads -2.572% against Cx/Cref and a ramp-node capacitance of 23.24 fF (signoff sim of ratio_30p at ff_low_supply, schematic), against the project's 2.0% and the specification's 12 fF. The cause is the one of node_capacitance at ss_cold: at 0.9 V the comparator pair's common source nears vdd at the trip, so the sense device's gate charge lands on the ramp, and at 70 C on fast devices it is larger still. It is listed in signoff/pending (crossing_runs and cross_supply_hot) and is not mended yet.
+
+The trim figures come from signoff sim of the trim bench at the four crossings with 2 mismatch samples each, every run in range. The bias starts and every conversion lies within ±1 count. One case misses: at ss_passives_low the comparator delay reads 0.941% of Tref against the 0.8% that the specification sets at 0.9 V, slow, 0 C. Low poly resistance raises the bias current, so Tref falls to 27.6 µs while the delay stays near 260 ns. It is listed in signoff/pending (``crossing_runs``). The 30 pF start misses the reset_residual row at every crossing, as it does at the sign-off corners.
 
 Device bypass in the solver
 ---------------------------
@@ -299,4 +306,49 @@ With the bias's mirrors written as separate units, the convert deck at tt finish
 Trim bench sample without a third edge
 --------------------------------------
 
-In the sign-off run of .ci/run on a clean clone after the mirror units were written as separate devices, sample 8 of the trim bench at ss_cold timed A and B at code 0, then saw B's second edge at code 16 at 1.4728 ms and no third before that phase ended at 1.6 ms, although the periods of that sample were near 50 to 56 µs. The run is void, so trim_in_range and trim_residual have no figure and stand in signoff/pending. The cause is not found yet.
+In the sign-off run of .ci/run on a clean clone after the mirror units were written as separate devices, sample 8 of the trim bench at ss_cold timed A and B at code 0, then saw B's second edge at code 16 at 1.4728 ms and no third before that phase ended at 1.6 ms, so the run was void and trim_in_range and trim_residual had no figure. The same sample run again alone (signoff sim of the trim bench at ss_cold, 10 samples) stopped at the same edge, and a hand run of its deck with B's inner nodes saved showed the cause: within 200 ns of that reset, the node between B's mirror switch and its cascode went to -0.68 V and took Cref to -0.47 V, about 0.9 pC that no device in the path can supply, and the ramp then rose at a hundredth of its rate. With reltol 1e-4 in place of ngspice's default 1e-3 the same deck timed every phase (B at code 16 in 50.7 us, at code 31 in 46.4 us), so the stop is an error of the solver and not of the circuit. The trim deck now sets reltol 1e-4, which lengthened that run from 137 s to 212 s.
+
+Comparator bench window at 1.8 V on a slow bias
+-----------------------------------------------
+
+The comparator bench ran for a fixed 0.9 ms, which holds the 30 pF ramp at the three sign-off corners, but the ramp's length goes with vth. At ss, 1.8 V, 0 C (ss_high_supply) the first 30 pF period had not ended within the window, so the bench gave no figure. The run now lasts 0.9 ms times vdd over 1 V when vdd is above 1 V. The same crossing then read a comparator delay of 0.106% of the reference period and a 30 pF start of -0.199% of vth (signoff sim of the comparator bench at ss_high_supply, schematic).
+
+Supply symbols that join every copy of the supplies
+---------------------------------------------------
+
+The first wired drafts of the leaf schematics took vdd and vss from xschem's vdd.sym and gnd.sym. Those symbols are global labels, so each netlist gained ``.GLOBAL vdd`` and ``.GLOBAL vss``, and the startup bench's fast and slow copies of the macro then shared one vdd and one vss. The bias read 2.7e-17 A at the end of the run and bias_startup missed at ss_cold (1500 µs), and at tt the bias read 65 µA (signoff sim of the startup bench on the draft). Neither netgen nor a device-by-device comparison of the netlists showed it, because both compare devices only. The supplies are now plain net labels, every redrawn netlist is also compared line by line outside its device lines, and the startup bench reads 102.43 µs and 14.511 nA at ss_cold, the same as on the former schematics (signoff sim at ss_cold on both).
+
+Model bench after the redraw
+----------------------------
+
+The model bench's noise deck probed the comparator's first stage by its net name, which the wired redraw of cdc_osc replaced by a number, so in the first sign-off run on a clean clone after both landed every model and agree run stopped in ngspice and read_5p, sndr and model_agreement had no figure. The bench now takes the net from the netlist, as the drain of the comparator's input device MI1, and fails when that device is missing. The model and agree benches at tt then gave the same figures as before the redraw (signoff sim at tt, 2 samples, schematic).
+
+Trim bench time
+---------------
+
+The trim bench took about 3.3 minutes a sample at ss_cold, so its 30 samples were the largest share of the sign-off's processor time. ngspice's own count (rusage) on one sample's deck gave 73,551 Newton iterations over 22,600 accepted time points at a 100 ns maximum step, 49,724 over 7,001 at 1 µs and 48,731 over 5,777 at 5 µs; 1.1 ms an iteration went into loading the devices. Almost all iterations fall at the resets, which set their own steps, and the 1 ms settle alone took 1,923 iterations at 5 µs. At 1 µs sample 2 read the same eight edges to the six printed digits as at 100 ns, and the same residual (-0.2458%), while 2 µs moved the residual to -0.2088% (own runs of the bench's deck at ss_cold). The bench now takes at most 1 µs, and two samples ran in 2.3 minutes against 3.4 (signoff sim of the trim bench at ss_cold, 2 samples, beside other runs), with the same figures.
+
+Clock during the convert bench's settle
+---------------------------------------
+
+The convert bench fed its 1 MHz clock from 0.5 µs, through the analog settle of the first millisecond, while the controller stood idle. The bench takes about 53 time points a microsecond, nearly all at the clock edges (Device bypass in the solver, above). The host now starts the clock 50 µs before the start and releases the reset 40 µs before it. The bench read the same count, 40 against 39.72, in 9.6 minutes at tt (signoff sim of the convert bench at tt, beside other runs), against 11 minutes in earlier sign-off runs.
+
+Clock of the calibration run
+----------------------------
+
+The power-up calibration on transistors (make -f tb/calibrate.mk calibrate-tt) fed its clock through a pin of 1k and 20 fF with 5 ns edges, as the convert bench does. One run on one core was stopped unfinished after about 1.5 hours. Its first 2.5 ms took 111,679 accepted time points and 358,404 Newton iterations in 706 s; the same deck with the clock from an XSPICE digital oscillator straight into the controller took 18,197 points and 89,447 iterations in 189 s (own runs at tt, beside a sign-off run). Nothing in the deck couples the clock pin to the analog circuit, so the calibration run now takes the digital clock, and the convert bench keeps the pin with its source impedance and edges. The whole run then took 82 minutes on one core and reached code 16 with busy low 57.98 ms after the release of rst_n, but ngspice printed two errors of the Icarus co-simulation shim, a time reversal at 35.937 ms and at 55.472 ms: the solver stepped back about 70 ns after the controller had been advanced to the later time. A controller that has seen a time twice may have counted an edge twice, so the run is void, its result is not recorded, and calibration_tt stays in signoff/pending. Whether the analog clock avoids the reversals is not known, because no run with it finished.
+
+Model rows judged at one corner
+-------------------------------
+
+The project rows read_2p, read_5p_model and read_30p were written without corners, so the sign-off judged them at tt alone, although the model bench runs at tt, ss_cold and ff_hot for read_5p and prints all three reads there. In the sign-off run of .ci/run the values at the other corners lay within the rows all the same (read_30p -1.33% to -2.04% at ss_cold and -1.40% to -2.18% at ff_hot over 10 samples, read from the bench's logs). The rows now name the three corners, at no added run.
+
+Plots that could not read the model's tables
+--------------------------------------------
+
+doc/plots.py read the model's linearity and spectrum tables as plain CSV, while model/records.py opens each table with a comment line that names its source, so ``make plots`` stopped on the committed tables ("has no column corner, cx_pf, error_pct"). The test inputs in tests/cases/plots had no comment line, so the plot tests passed. The script now skips comment lines in both tables, and both test inputs open with a comment line as the real tables do.
+
+Sign-off run past its length on two cores
+-----------------------------------------
+
+The sign-off run of .ci/run with the model took 51 minutes on 8 cores and 279 minutes of processor time, so a two-core machine would need about 140 minutes against CI's 120. The largest shares were the trim bench (30 samples) and the planted fault pinned_trim_on_b, which reruns read_5p over the model bench's 30 runs after the other benches, on a third of the cores. The trim bench now takes a 1 µs maximum step (Trim bench time), the convert bench starts its clock after the settle (Clock during the convert bench's settle), and pinned_trim_on_b is planted only at a release. The next sign-off run of .ci/run took 39.1 minutes on 8 cores and 240 minutes of processor time; by the age of each run's files, the trim bench took 84 minutes of it, the model bench 47, the convert bench 36, the comparator bench 15, the pair bench 13 and the supply bench 10, each run slowed by the seven beside it. Aiming a cheaper fault at model_agreement was tried on copies and given up: the model agreed with the ratio deck within 0.3% with the vth decoupling cut to none (the bench stopped: the ramp peaked 20% above the vth it read), the park path removed (+0.108%), the comparator tail at ten times its length (-0.238%) and the tail's gate on vpb (-0.046%) (own signoff sim of the agree bench at tt), because the model is fitted on the same circuit. A sign-off run of .ci/run pinned to two cores with taskset, beside other simulations on the other six, spent 117 minutes on the alswap rows alone and passed 130 minutes in all, so the two-core limit is still missed (signoff/pending, ci_two_cores).

@@ -33,8 +33,8 @@ First review
    * - R4
      - Non-monotonic trim at mid-scale: 125 pA weak-inversion units spread about 33%, so the 15 to 16 step is 1 ± 1.8 LSB and the residual reaches 0.87%.
      - serious
-     - The trim is thermometer-coded, so every step switches one mirror unit of about 10% sigma (kit's model at ss, 0 C), and it is monotonic by construction. The search that compares the codes on both sides of its result is completed together with the calibration search.
-     - ``make trim-sweep``: all 32 codes over 30 seeds at ss_cold, recording the worst step, the step spread and the residual at the best code (doc/results/trim_sweep.csv). The search: ``trim_monotonic`` in ``signoff/pending``.
+     - The trim is thermometer-coded, so every step switches one mirror unit of about 10% sigma (kit's model at ss, 0 C), and it is monotonic by construction. The search ends by comparing the codes c - 1 to c + 2 around its result c and keeps the closest.
+     - ``make trim-sweep``: all 32 codes over 30 seeds at ss_cold, recording the worst step, the step spread and the residual at the best code (doc/results/trim_sweep.csv). bench ``logic``: a non-monotonic step at codes 15 to 16, where the final compare must return to code 15 (row logic_bench).
    * - R5
      - An off trim unit leaks when vaon (1.6 V) is below vdd (1.8 V), by more than a unit at ff, 70 C.
      - serious
@@ -43,13 +43,13 @@ First review
    * - R6
      - Calibration under a 10 mV/ms supply ramp keeps code 23 (5 pF reads about 307), and DA taken before the bias settles trims B low.
      - serious
-     - Wait 1024 clocks after reset and after every enable or swap, discard the first period, bracket each DB between two DA and repeat a trial whose DA differ by more than 2 clocks. Completed together with the calibration search and the model.
-     - not built yet: ``calibration_drift`` in ``signoff/pending``.
+     - Wait 1024 clocks after reset and after every enable or swap, discard the first period, bracket each DB between two DA and repeat a trial whose DA differ by more than 2 clocks, at most three times.
+     - bench ``logic``: A's period steps twice during a search, and drifts at every measurement so that every trial runs out of repeats (row logic_bench). The model calibrates while vdd moves at 10 mV/ms from 0.9, 1.2 and 1.8 V at tt, ss_cold and ff_hot and reads 5 pF within -0.52% to -2.25%, at codes 13 to 15 (``make model-records``, doc/results/model_supply_ramp.csv, model with parameters from the schematic).
    * - R7
      - A code found at 0.9 V is off by up to 0.7% per σ of comparator offset at 1.8 V.
      - serious
-     - The chopped read, which swaps the oscillators at half the window. Built with the model.
-     - not built yet: ``chopped_read`` in ``signoff/pending``.
+     - The chopped read (input chop), which swaps the oscillators at half the window and adds the two halves, and a calibration before every conversion (input cal_each).
+     - bench ``logic``: chopped reads against the reference model, overflow in each half, and cal_each (row logic_bench). Model rows cross_supply at ss_cold and cross_supply_hot at ff_hot (bench ``model``, 10 samples); see S1.
    * - R8
      - No wait is bounded: with vdd below the comparator's minimum, or a dip during a long window, busy stays high and err low for ever.
      - serious
@@ -58,8 +58,8 @@ First review
    * - R9
      - Calibration quantisation: half a step (0.31%) plus one clock on DA and DB (0.21% at 960 clocks) exceeds the 0.4% of the read budget.
      - moderate
-     - Kept in the read budget; the read still fits 8 counts if the other terms hold.
-     - model row read_5p, not built yet.
+     - Kept in the read budget; the read still fits 8 counts if the other terms hold. B is timed over 64 periods at the last two trial bits and in the final compare.
+     - bench ``logic``: decisions at 1 and 2 clocks either side of DA over 32 and over 64 periods, with ties in the final compare (row logic_bench). Model row read_5p (bench ``model``, 10 samples at every corner).
    * - R10
      - Reset-switch charge injection of 19 fC at ss_cold and 85 fC at ff_hot, half of it on the ramp, costs 1.3% to 2.2% at 5 pF.
      - serious
@@ -82,13 +82,13 @@ Second review
    * - S1
      - A code found at 1.8 V is used for a 30 pF read at 0.9 V, ss, 0 C. The fixed delays (-1.21% at 30 pF), Cd (-0.56%) and the trim residual (0.4%) already use about -2.2%, and the comparator offsets shift by up to 0.7% per sigma between the two supplies, so a two-sigma part reads near -3.6% against the 2.5% of the specification. No row sees it, because read_5p calibrates and reads at one corner and supply_ratio runs without mismatch.
      - serious
-     - Not built yet. The controller's description carries the rule for the chopped read (the oscillators swap at half the window and the two halves add), and the model gets a case that calibrates at one supply limit and reads at the other. The case holds on transistors: over six mismatch seeds at ss, 0 C, the pair's period ratio at code 16 moved by -1.47% to +1.62% between 0.9 V and 1.8 V, about half of each seed's own untrimmed offset, which is the share of the comparator offsets over VDD/3 (trim bench at ss_cold with the supply at 0.9 and 1.8 V, schematic, first cut).
-     - ``chopped_read`` in ``signoff/pending``.
+     - The controller has a chopped read (input chop): the oscillators swap at half the window and the two halves add, so the pair's mismatch cancels to first order. The model calibrates at one supply limit and reads 30 pF with the chopped read at the other. At ss, 0 C it reads -1.56% to -1.92% over 10 samples, but at ff, 70 C it reads -2.10% to -2.56%, 2 of 10 samples outside 2.5% (sign-off run of .ci/run, schematic), because the error both oscillators share at 0.9 V is not cancelled by the chop: the transistors read -2.57% on a plain 30 pF ratio at ff, 0.9 V, 70 C. That part is open. The case holds on transistors: over six mismatch seeds at ss, 0 C, the pair's period ratio at code 16 moved by -1.47% to +1.62% between 0.9 V and 1.8 V, about half of each seed's own untrimmed offset, which is the share of the comparator offsets over VDD/3 (trim bench at ss_cold with the supply at 0.9 and 1.8 V, schematic, first cut).
+     - bench ``model``, rows cross_supply (ss_cold) and cross_supply_hot (ff_hot, listed in ``signoff/pending``), and bench ``logic`` for the chopped read itself.
    * - S2
      - Both comparators hang on one vth tap of about 0.9 MΩ. A reset of A drops the common source and well of A's pair by about 0.3 V and couples charge into vth through the threshold-side device. With 10 pF of decoupling vth dips 2.4 mV, and at 30 pF B's ramp (0.67 mV/µs) can fire up to 3.6 µs early on A's reset, so a ratio just above 15 locks to 15.00.
      - serious
-     - vth is decoupled by twelve accumulation-mode pfets, about 160 pF at every corner, so a 25 fC kick moves it by about 0.16 mV.
-     - bench ``pair``: both oscillators on transistors with Cref and Cx for an ideal ratio of 15.03, printing the ratio and the largest vth step within 1 µs of an A reset (row ``vth_kick``).
+     - vth is decoupled by twelve accumulation-mode pfets, about 160 pF at every corner, so a 25 fC kick moves it by about 0.16 mV. The model pulls: while both oscillators run, a reset of one moves the other's edge to the reset when its ramp lies within the measured kick of vth (doc/model.rst, Pulling). The bench ``model`` measures each oscillator's kick at its corner and sample, 0.088 mV for both at tt (own ``signoff sim`` of the bench, schematic), which at 30 pF is a band of about 0.15 µs, too narrow to lock a pair whose periods differ by 0.03%.
+     - bench ``pair``: both oscillators on transistors with Cref and Cx for an ideal ratio of 15.03, printing the ratio and the largest vth step within 1 µs of an A reset (row ``vth_kick``). tests/test_model.py reads Cx at 15.05 Cref at M = 128: 1926 with no kick, 1920 with a 2 mV kick, which locks the pair at 15, and 1926 with 0.2 mV.
 
 
 Review of the first cut
@@ -141,8 +141,8 @@ Review of the first cut
    * - D8
      - The schematics were written by a generator from text netlists, as grids of devices with a label on every pin.
      - moderate
-     - The generator and its text netlists were removed, and the .sch files are the sources. cdc_trim was redrawn with wires; the other leaves keep their labelled form until they are redrawn in signal-flow order.
-     - LVS of the drawn core against the netlists of the schematics (signoff/cdc_core.toml, check lvs).
+     - The generator and its text netlists were removed, and the .sch files are the sources. Every leaf is now drawn with wires in signal-flow order, with net labels only on supplies, bias lines and ports and the reason for each size beside its device, or once for a group of equal devices in the trim arrays. The netlists therefore name inner nets by number. The decoder lines of cdc_trim run as horizontal buses above its gates.
+     - For each redrawn leaf, a netgen comparison of its netlist before and after the redraw (same devices, names and sizes, circuits match uniquely), then LVS of the drawn core against the netlists of the schematics (signoff/cdc_core.toml, check lvs).
 
 
 Found in the project's own runs
@@ -167,4 +167,36 @@ Found in the project's own runs
      - moderate
      - The probe forces through 1 Ω.
      - own runs of the 30 pF deck on the extracted netlist (doc/design_notes.rst, Probe of a milliohm on the extracted core).
+   * - P3
+     - The model rows read_2p, read_5p_model and read_30p named no corners, so the sign-off judged them at tt only, while the specification asks for every corner.
+     - moderate
+     - The rows name tt, ss_cold and ff_hot; the model bench already ran there.
+     - bench ``model``; the values at ss_cold and ff_hot of the sign-off run lay within the rows before the change (doc/design_notes.rst, Model rows judged at one corner).
+   * - P4
+     - The model bench took the delay t\ :sub:`d` at the corner's supply when it read at the other supply limit, so the cross-supply rows missed the delay's shift with the supply.
+     - moderate
+     - The bench times a whole period of A on Cref and B on 2 pF at each other supply limit, and the fit takes the period left over as that supply's shift of t\ :sub:`d`.
+     - bench ``model``, rows cross_supply and cross_supply_hot: at ff_hot two samples moved from -3.06% and -3.21% to -2.56% and -2.54% (own signoff sim).
 
+
+Rows against the case they guard
+--------------------------------
+
+Each project row of the model was run once on a copy with the case it guards planted, at one corner, through ``signoff sim`` on the schematic. None of these copies is part of the project; the faults that CI plants are the ``[[fault]]`` entries of ``signoff/alswap.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Row
+     - Case planted in the copy
+     - Result
+   * - read_2p, read_5p_model, read_30p
+     - A's pinned trim units wired onto B's summing node (tests/faults/pinned_trim_on_b.patch), so that no code brings B to A
+     - tt, 2 samples: -10.00% and -9.20% at 2 pF, -10.96% and -10.63% at 5 pF, -11.54% and -11.16% at 30 pF, all outside 2.5%. cross_supply read -1.60% and -1.48% on the same copy, because the chopped read cancels the mismatch.
+   * - cross_supply
+     - the chop removed from the model's cross-supply read (model/reads.py, chop=False)
+     - ss_cold, 10 samples, on the model before P4: -3.27% to -1.40%, 3 of 10 outside 2.5%; with the chop the sign-off run of .ci/run read -1.56% to -1.92% on the same samples.
+   * - model_agreement
+     - the node capacitance left out of the fit (model/fit.py, Cd = 0)
+     - tt: model ratio 2.4749 against 2.4590 from the ratio deck, +0.648% against 0.3%.

@@ -2,7 +2,7 @@
 
 // d_cosim reorders named ports, so the controller is seen through one vector each way
 module cdc_ctrl_cosim (
-    input  logic [23:0] pins_in,
+    input  logic [25:0] pins_in,
     output logic [25:0] pins_out
 );
 
@@ -16,6 +16,8 @@ module cdc_ctrl_cosim (
       .rst_n    (pins_in[1]),
       .start    (pins_in[2]),
       .preset   (pins_in[14:3]),
+      .chop     (pins_in[24]),
+      .cal_each (pins_in[25]),
       .trim_load(pins_in[15]),
       .trim_in  (pins_in[20:16]),
       .recal    (pins_in[21]),

@@ -12,6 +12,7 @@ module oscillator_stand_in (
 
   longint edges[$];
   longint enabled_at = 0;
+  longint ideal_edge;
   longint next_edge;
   longint step;
   longint fall_at;
@@ -28,8 +29,12 @@ module oscillator_stand_in (
     out = 1'b0;
     wait (enable);
     enabled_at = $time;
-    next_edge = off_grid($time + period_ps);
     fall_at = 0;
+
+    // the ideal phase is kept apart from the placed edge, so a period below a nanosecond of
+    // resolution still averages out exactly over a measurement
+    ideal_edge = $time + period_ps;
+    next_edge = off_grid(ideal_edge);
     while (enable) begin
       if (fall_at != 0 && $time >= fall_at) begin
         out = 1'b0;
@@ -41,7 +46,8 @@ module oscillator_stand_in (
           fall_at = off_grid($time + PULSE_PS);
           edges.push_back($time);
         end
-        next_edge = off_grid($time + period_ps);
+        ideal_edge = ideal_edge + period_ps;
+        next_edge = off_grid(ideal_edge);
       end
       step = next_edge - $time;
       if (fall_at != 0 && fall_at - $time < step) step = fall_at - $time;

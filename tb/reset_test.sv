@@ -6,6 +6,8 @@ module cdc_ctrl_reset_test;
   logic        rst_n = 1'b0;
   logic        start = 1'b0;
   logic [11:0] preset = 12'd16;
+  logic        chop = 1'b0;
+  logic        cal_each = 1'b0;
   logic        trim_load = 1'b0;
   logic [4:0]  trim_in = 5'd0;
   logic        recal = 1'b0;

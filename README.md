@@ -24,7 +24,7 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` on a clean clone with an empty HOME, after the mirror units were written as separate devices (32.6 minutes on 8 cores). The 30-seed trim figures marked (previous) come from the sign-off run before that change, because one seed of the present run gave no figure (signoff/pending). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core), and the drawn core's own figures are under Layout of the core.
+Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (39.1 minutes on 8 cores, 240 minutes of processor time). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core), and the drawn core's own figures are under Layout of the core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -36,15 +36,27 @@ Figures of the schematic core in ngspice, with the controller in co-simulation w
 | comparator_delay (row at ss_cold) | 0.8% of Tref | | 0.59% | | comparator |
 | reset_residual at 30 pF (project row, pending) | ±0.01% of vth | -0.172% | -0.127% | -0.196% | comparator |
 | vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV | 0.061 mV | 0.126 mV | pair |
-| trim_in_range, trim_residual (pending), trim_spread | 1, ±0.5%, reported | | seed 8 of 30 gave no figure; 30 seeds (previous): 30 in range, -0.237% to +0.266%, sigma 2.22% | | trim |
+| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 in range, -0.309% to +0.317%, sigma 1.95% | | trim |
 | bias_startup | 200 µs | 90.5 µs | 102.4 µs | 67.4 µs | startup |
 | crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 2.58 pA, 0.999 | crossing |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.93 ns, 0.160 ns, 0 | | | flow |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.22 ns, 0.155 ns, 0 (bash flow/run.sh on the controller with the chopped read) | | | flow |
 | supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.21% | | | supply |
 | power at 1.8 V, 10 pF | 12 µW | 5.81 µW | | | power |
 
-The model rows (read_5p, sndr, sndr_stretch, model_agreement) have no bench yet and stand in `signoff/pending`.
+Figures of the error model (doc/model.rst), with its parameters from block runs on the schematic at each corner and 10 mismatch samples, from the same sign-off run.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| read_5p: 5 pF at M = 128 after calibration | 320 ± 8 counts | 316 to 318 | 316 to 318 | 316 to 318 | model |
+| sndr, sndr_stretch (stretch) | 50 dB, 58 dB | 62.9 to 63.9 dB | 61.9 to 63.1 dB | 64.2 to 65.4 dB | model |
+| model_agreement: model minus transistors on Tx/Tref at 5 pF | ±0.3% | +0.046% | | | agree |
+| read_2p (project row): calibrated read against Cx/Cref | ±2.5% | -0.62% to +0.18% | -0.04% to +0.87% | -0.89% to -0.19% | model |
+| read_5p_model (project row) | ±2.5% | -1.19% to -0.58% | -1.24% to -0.52% | -1.68% to -0.87% | model |
+| read_30p (project row) | ±2.5% | -2.01% to -1.25% | -2.04% to -1.33% | -2.18% to -1.40% | model |
+| cross_supply (project row at ss_cold), cross_supply_hot (project row at ff_hot, pending): chopped 30 pF read, calibrated at one supply limit and read at the other | ±2.5% | | -1.92% to -1.56% | -2.56% to -2.10%, 2 of 10 outside | model |
+
+The transistor-level calibration at tt (`make -f tb/calibrate.mk calibrate-tt`) has no recorded result: its one whole run reached code 16 in 57.98 ms, but the co-simulation reported two time reversals, which void it (signoff/pending, calibration_tt).
 
 Rows in `signoff/pending` are not met or not built yet, each with its reason; `make check` prints that list before it runs the sign-off.
 
@@ -77,7 +89,7 @@ The core is drawn by one Magic script, layout/cdc_core.tcl, from the kit's devic
 
 Each row has a channel of third-metal tracks below it, in which a net of A and its twin of B share a track. The bias lines vpt, vth and vcas run farthest from the row between vdd and vss, so that no switching line runs beside them. Nets that reach several rows or a port climb fourth-metal trunks, placed as mirrored pairs for A and B and for the supplies and bias lines, and the ports are labelled on them (vpb on its strap). doc/cdc_core_layout.png is drawn from the GDS by `make picture`.
 
-signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its sign-off run on the present drawing (the three corners of the core bench took 310 s, beside other simulations), extracted with capacitance only, with the wiring summed by layout/wiring.py over the extracted cdc_core of that run:
+signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its part of the sign-off run of .ci/run on the present tree (the three corners of the core bench took 317 s, beside other simulations), extracted with capacitance only, with the wiring summed by layout/wiring.py over the extracted cdc_core of that run:
 
 | Item | Figure |
 |---|---|
@@ -88,8 +100,8 @@ signoff/cdc_core.toml holds the drawing checks and one row on the core alone (be
 | wiring on cx | 59.3 fF |
 | wiring on chg_a, sns_a, chg_b, sns_b | 24.6, 38.0, 24.8, 38.1 fF |
 | wiring on isum_a, isum_b | 269.6, 297.1 fF, of which 58.6 and 57.5 fF to vpb |
-| core_period_match (limit ±0.31%, half a trim step) | +0.047% tt, +0.033% ss_cold, +0.049% ff_hot; schematic -0.025% tt, -0.068% ss_cold (signoff sim) |
-| A's period on Cref at code 16 | 50.6 µs tt, 52.4 µs ss_cold, 45.4 µs ff_hot; schematic 45.8 µs tt, 47.6 µs ss_cold |
+| core_period_match (limit ±0.31%, half a trim step) | -0.009% tt, -0.083% ss_cold, -0.004% ff_hot (sign-off run of .ci/run on the present tree); schematic -0.025% tt, -0.068% ss_cold (signoff sim) |
+| A's period on Cref at code 16 | 50.6 µs tt, 52.5 µs ss_cold, 45.4 µs ff_hot (the same run); schematic 45.8 µs tt, 47.6 µs ss_cold |
 
 `python3 layout/wiring.py NETLIST NET...` sums the capacitance of nets in an extracted netlist, such as build/signoff/cdc_core/netlists/cdc_core.spice after a sign-off run. The planted fault tests/faults/dummy_column.patch turns the last active column of the array into dummies and is caught by LVS.
 
@@ -99,14 +111,17 @@ The test command is
 
     make check
 
-It netlists the schematics with xschem, draws the core in Magic, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. Other targets: `make layout` (the core's GDS in build/layout and its LVS netlist), `make picture` (doc/cdc_core_layout.png from that GDS), `make logic` (the controller's Verilator bench and Icarus reset test alone), `make flow` (cdc_ctrl through the kit's OpenROAD flow), `make trim-sweep` (every trim code over 30 mismatch seeds at ss_cold, recorded in doc/results/trim_sweep.csv; not part of `make check`).
+It netlists the schematics with xschem, draws the core in Magic, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. Other targets: `make layout` (the core's GDS in build/layout and its LVS netlist), `make picture` (doc/cdc_core_layout.png from that GDS), `make logic` (the controller's Verilator bench and Icarus reset test alone), `make flow` (cdc_ctrl through the kit's OpenROAD flow), `make trim-sweep` (every trim code over 30 mismatch seeds at ss_cold, recorded in doc/results/trim_sweep.csv; not part of `make check`). `make -f tb/calibrate.mk calibrate-tt` simulates one power-up calibration on transistors at tt with the controller in co-simulation, which took 82 minutes on one core, and records the code and its time in doc/results/calibration_tt.txt, `make plots` (the datasheet's plots from doc/results and the sign-off values of signoff/alswap.toml, by doc/plots.py) and `make schematic-picture` (doc/cdc_osc.png from the oscillator's schematic, through xschem's SVG export and rsvg-convert).
 
-The project needs these tools, which it does not install: `signoff`, ngspice 45 with its XSPICE code models and the Icarus co-simulation library, xschem, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, and the SKY130 kit in `$PDK_ROOT`.
+`.ci/run` installs matplotlib with pip for the plots and their tests. The project needs these tools, which it does not install: `signoff`, ngspice 45 with its XSPICE code models and the Icarus co-simulation library, xschem, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, the SKY130 kit in `$PDK_ROOT`, and rsvg-convert for `make schematic-picture`.
+
+Planted faults, each a patch that the sign-off applies to a copy of the project: tests/faults/dead_bias.patch (the bias's start-up pull-down taken out, row bias_startup), tests/faults/tie_to_higher_code.patch (the search's final compare keeps the higher code on a tie, row logic_bench), tests/faults/dummy_column.patch (signoff/cdc_core.toml, LVS) and tests/faults/pinned_trim_on_b.patch (A's pinned trim units on B's summing node, row read_5p). The last is planted only by `signoff run --release`, because it reruns read_5p over its 30 model runs; CI's `signoff run` notes it as planted only at a release. doc/design_review.rst (Rows against the case they guard) lists the one-off runs of each model row against its case.
 
 `signoff` is the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is in `signoff/pending`.
 
 ## Documents
 
+- doc/datasheet.rst: pins, operating conditions, electrical characteristics with their sources, timing, power and area
 - doc/controller.rst: the controller's ports, sequence and the parts not built yet
 - doc/design_review.rst: the review findings, their fixes and the runs that cover them
 - doc/design_notes.rst: design failures met, with cause and fix
