@@ -41,7 +41,14 @@ rlow tie0 0 1k
 .model driver dac_bridge out_low=0 out_high={vaon} t_rise=2n t_fall=2n
 .model probe dac_bridge out_low=0 out_high=1 t_rise=2n t_fall=2n
 .model flag dac_bridge out_low=0 out_high=1 t_rise=50n t_fall=50n
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cdc_ctrl.vvp"]
+* d_cosim cannot take back a time it has handed to Icarus. With its default 1 ns output delay,
+* each change of a controller output cuts the analog step back to just after it, and where that
+* shorter step is then rejected the solver lands before the time Icarus has reached, which the
+* shim reports as a time reversal (twice in 58 ms, design notes, Clock of the calibration run).
+* An output delay longer than the 250 ns largest step never cuts a step, so no time is taken
+* back; the outputs then reach the pins 300 ns after the clock edge, well inside the 500 ns half
+* period, so the controller acts in the same clock cycles.
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/cdc_ctrl.vvp"] delay=300n
 
 arx [tie0 tie0 osc_b osc_a tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie0 tie1 tie0 tie0 tie0 tie0 tie0 rst_n]
 + [d_cal_each d_chop d_osc_b d_osc_a d_recal d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_trim_load d_p11 d_p10 d_p9 d_p8 d_p7 d_p6 d_p5 d_p4 d_p3 d_p2 d_p1 d_p0 d_start d_rst_n] receiver

@@ -11,17 +11,20 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.append(str(ROOT / "benches"))
+
+from spicerun import NUMBER, BenchError, run  # noqa: E402
+
 CELLS = ("cdc_bias", "cdc_vth", "cdc_osc", "cdc_trim", "cdc_trim_pinned")
 CODES = range(32)
 CENTRE = 16
 SETTLE = 300e-6
 DWELL = 10e-6
 AVERAGE = 2e-6
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 COLUMNS = ("seed", "lsb_pa", "step_15_16", "worst_step", "worst_code", "best_code", "residual_pct", "in_range")
 
 
-class SweepError(Exception):
+class SweepError(BenchError):
     pass
 
 
@@ -194,15 +197,11 @@ def run_seed(seed, entry, folder, pdk):
     (folder / "header.spice").write_text(header(entry, seed, pdk))
     netlists = [ROOT / f"build/netlist/{cell}.spice" for cell in CELLS]
     vaon = entry.get("params", {}).get("vaon", entry["vdd"])
-    (folder / "sweep.sp").write_text(deck("header.spice", netlists, entry["vdd"], vaon))
+    # the sweep runs outside signoff, so it writes the start-up file that signoff gives its benches
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "sweep.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise SweepError(f"seed {seed}: ngspice exited with {done.returncode}; see {folder / 'sweep.log'}")
     try:
-        row = figures(*currents(done.stdout))
-    except SweepError as error:
+        row = figures(*currents(run(folder, "sweep", deck("header.spice", netlists, entry["vdd"], vaon))))
+    except BenchError as error:
         raise SweepError(f"seed {seed}: {error}") from None
     return {"seed": seed, **row}
 

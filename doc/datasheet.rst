@@ -222,6 +222,27 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - -1.46
      - %
      - schematic, run 1
+   * - Ratio error Tx/Tref (±1.5, not met)
+     - 5 pF, code 16
+     - -3.36
+     - -2.58
+     - -2.58
+     - %
+     - extracted, run 8
+   * - Ratio error Tx/Tref (±2.0, project, not met)
+     - 2 pF, code 16
+     - -0.38
+     - +0.48
+     - +0.95
+     - %
+     - extracted, run 8
+   * - Ratio error Tx/Tref (±2.0, project, not met)
+     - 30 pF, code 16
+     - -5.21
+     - -4.76
+     - -4.76
+     - %
+     - extracted, run 8
    * - Change of Tx/Tref with supply (±0.5)
      - 0.9 V to 1.8 V, tt, fixed code
      -
@@ -243,6 +264,13 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - 14.79
      - fF
      - schematic, run 1
+   * - Ramp-node capacitance (12 max, project, not met)
+     - oscillator B, 30 pF and Cref
+     - 79.7
+     - 81.3
+     - 84.8
+     - fF
+     - extracted, run 8
    * - Ramp start after reset, over vth (±0.01, project, not met)
      - 30 pF, within 1 µs of the end of reset
      - -0.196
@@ -281,15 +309,15 @@ Min and max are the lowest and highest figures over the three corners, and typic
    * - Trim step spread from code 15 to 16, sigma
      - ss_cold, 30 seeds
      -
-     - 0.093
+     - 0.076
      -
      - LSB
      - schematic, run 5
    * - Residual at the best trim code from charge currents (±0.5)
      - ss_cold, 30 seeds, 30 of 30 in range
-     - -0.246
+     - -0.310
      -
-     - +0.250
+     - +0.276
      - %
      - schematic, run 5
    * - Trim current at code 0 (12.5 max)
@@ -377,7 +405,7 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - %
      - model, run 1; 2 of 10 samples miss, see signoff/pending
 
-The specification holds the 5 pF ratio on the extracted core. The figure above comes from the schematic core, because the converter benches on the extracted core are not run yet (extracted_core in signoff/pending). The ramp-node capacitance at ss_cold and the ramp start after reset miss their project rows and stand in signoff/pending with their causes. The model's typical figures are the median of its 10 samples at tt, its minimum and maximum over tt, ss_cold and ff_hot and 10 samples each. The model's reads include the pulling of one oscillator by the other through vth, with the step of vth measured at each corner (0.088 mV at tt). The model misses the specification's 2.5% at ff, 70 C when it calibrates at one supply limit and reads 30 pF at the other, because the error that both oscillators share at 0.9 V, which the chopped read does not cancel, reaches -2.57% at 30 pF on the transistors there.
+The specification holds the 5 pF ratio on the extracted core, where it is missed (extracted, run 8). The charge and sense lines of the drawn core add about 70 fF to each oscillator's ramp node, so the extracted core reads (Cx + Cd)/(Cref + Cd) with Cd near 80 fF (doc/design_notes.rst, Charge and sense lines add to the ramp node on the drawn core, and extracted_core in signoff/pending). The other converter figures come from the schematic core, because a converter deck on the extracted core takes an hour or more on one core. The ramp-node capacitance at ss_cold and the ramp start after reset miss their project rows and stand in signoff/pending with their causes. The model's typical figures are the median of its 10 samples at tt, its minimum and maximum over tt, ss_cold and ff_hot and 10 samples each. The model's reads include the pulling of one oscillator by the other through vth, with the step of vth measured at each corner (0.088 mV at tt). The model misses the specification's 2.5% at ff, 70 C when it calibrates at one supply limit and reads 30 pF at the other, because the error that both oscillators share at 0.9 V, which the chopped read does not cancel, reaches -2.57% at 30 pF on the transistors there.
 
 .. image:: trim_transfer.png
    :alt: trim transfer with the best code and residual of each seed
@@ -412,7 +440,7 @@ Calibration runs 1024 clocks after rst_n is released, on recal, on a start while
 
     Tcal = 19·1025 µs + 810·Tref,
 
-which is about 57 ms with Tref = 45.8 µs (doc/controller.rst). Every wait for an oscillator edge is bounded by 4095 clocks, after which err rises, busy falls and the code is marked invalid.
+which is about 57 ms with Tref = 45.8 µs (doc/controller.rst). One power-up calibration on transistors at tt, the schematic core with the controller's RTL in co-simulation and 5 pF on Cx, found code 16 with busy low 57.98 ms after the release of rst_n (schematic, run 7). Every wait for an oscillator edge is bounded by 4095 clocks, after which err rises, busy falls and the code is marked invalid.
 
 Power and area
 --------------
@@ -437,10 +465,14 @@ Runs
    * - 1
      - Sign-off run of ``bash .ci/run`` with an empty HOME on the present tree: the converter benches, the 30-seed trim bench, the model bench at three corners with 10 mismatch samples each, and the agree bench, all on the schematic core, and signoff/cdc_core.toml on the drawn core extracted with capacitance only (README, Results).
    * - 4
-     - ``signoff sim`` of the core bench on the schematic core.
+     - ``signoff sim signoff/cdc_core.toml core --corner tt --schematic`` on the present schematics: Tref 45.80 µs, B's period 45.79 µs, core_period_match -0.025%.
    * - 5
      - ``make trim-sweep``: every trim code over 30 seeds at ss_cold on the schematic, charge currents with the ramp held at vdd/6 (doc/results/trim_sweep.csv).
    * - 6
      - ``make model-records`` on the present model and schematics: the model bench at the three corners and at 0, 27 and 70 C with 2 samples each, and at ss_cold with 30 samples (doc/results/model_*.csv).
+   * - 7
+     - ``make -f tb/calibrate.mk calibrate-tt``: the power-up calibration at tt, the schematic core with the controller's RTL in co-simulation and a digital clock (doc/results/calibration_tt.txt).
+   * - 8
+     - ``make -f tb/extracted.mk extracted``: the ratio decks on the drawn core extracted with capacitance only, with bias, threshold and level shifters from their schematics (doc/results/extracted.txt).
 
-Runs 4 and 5 were made before the leaf schematics were redrawn with wires. Each redrawn netlist lists the same devices, sizes and connections as before (netgen comparison, circuits match uniquely) and only the names of its inner nets changed, so their figures stand for the present schematics.
+Runs 4 to 8 were made on the present schematics and layout.

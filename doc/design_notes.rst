@@ -121,7 +121,7 @@ A deck given ``.tran 20n`` with no maximum step is held to 20 ns steps over the 
 Trim steps spread by half an LSB at mid-scale
 ---------------------------------------------
 
-The first trim array added binary groups of 1, 2, 4, 8 and 16 mirror units, so the step from code 15 to 16 took 16 units against 15 others. The trim sweep (``make trim-sweep``, run on the first cut's binary array, ss_cold, 30 seeds) gave that step a sigma of 0.50 LSB, and one seed stepped by only 0.06 LSB. One W 0.56 L 10 unit spreads about 10% in the kit's mismatch model at ss, 0 C (17% by the hand figure from A_VT), and a binary step adds up 31 of them. The array is now thermometer-coded: a row and column decoder supplied from vdd turns on units 0 to code−1, so every step switches one unit and the trim is monotonic whatever the mismatch. The same sweep gives a step sigma of 0.093 LSB from 15 to 16 and 0.127 LSB at most, a worst step of 1.36 LSB, and a residual at the best code of −0.25% to +0.25% (doc/results/trim_sweep.csv).
+The first trim array added binary groups of 1, 2, 4, 8 and 16 mirror units, so the step from code 15 to 16 took 16 units against 15 others. The trim sweep (``make trim-sweep``, run on the first cut's binary array, ss_cold, 30 seeds) gave that step a sigma of 0.50 LSB, and one seed stepped by only 0.06 LSB. One W 0.56 L 10 unit spreads about 10% in the kit's mismatch model at ss, 0 C (17% by the hand figure from A_VT), and a binary step adds up 31 of them. The array is now thermometer-coded: a row and column decoder supplied from vdd turns on units 0 to code−1, so every step switches one unit and the trim is monotonic whatever the mismatch. The same sweep on the present schematics, with the mirrors written as separate units, gives a step sigma of 0.076 LSB from 15 to 16 and 0.114 LSB at most (25 to 26), a worst step of 1.37 LSB, and a residual at the best code of −0.31% to +0.28%, all 30 seeds in range (``make trim-sweep``, doc/results/trim_sweep.csv). Its first run on the thermometer array, before the mirrors were split into units, gave 0.093 LSB, 0.127 LSB, 1.36 LSB and −0.25% to +0.25%.
 
 Leak of 31 off switches
 -----------------------
@@ -296,7 +296,16 @@ On the redrawn core, A's period on Cref read 63.7 µs at ss_cold and 50.6 µs at
 Extracted core too slow for the converter benches
 --------------------------------------------------
 
-With the extracted core as the cell of the converter benches, the 5 pF, 2 pF and 30 pF ratio decks and the convert deck each ran past 30 minutes at tt (signoff sim), against 1.5 minutes for the 30 pF deck and 11 minutes for the convert deck on the schematic. Over the first 40 µs the 5 pF deck took 2,352 time points and 39.7 s on the extracted core against 1,147 points and 8.3 s on the schematic, with 2.6 ms against 1.1 ms a Newton iteration; with its net probe on, 33 iterations a point (own runs with rusage). Three changes were tried: the KLU solver, A's trim pinned without its decoder (146 devices fewer), and the probe's forcing resistance raised from 1 mΩ to 1 Ω, which removed the picosecond steps but not the rest. The alswap configuration therefore still simulates the schematic core, and the drawn core is judged in signoff/cdc_core.toml on its own row; the pending list carries the extracted runs under extracted_core.
+With the extracted core as the cell of the converter benches, the 5 pF, 2 pF and 30 pF ratio decks and the convert deck each ran past 30 minutes at tt (signoff sim), against 1.5 minutes for the 30 pF deck and 11 minutes for the convert deck on the schematic. Over the first 40 µs the 5 pF deck took 2,352 time points and 39.7 s on the extracted core against 1,147 points and 8.3 s on the schematic, with 2.6 ms against 1.1 ms a Newton iteration; with its net probe on, 33 iterations a point (own runs with rusage). Three changes were tried: the KLU solver, A's trim pinned without its decoder (146 devices fewer), and the probe's forcing resistance raised from 1 mΩ to 1 Ω, which removed the picosecond steps but not the rest. The alswap configuration therefore still simulates the schematic core, and the drawn core is judged in signoff/cdc_core.toml on its own row; the pending list carries the extracted runs under extracted_core. Run to their end by ``make -f tb/extracted.mk extracted``, the ratio decks took 72 to 117 minutes each on one core beside other runs, and their figures are in the next note (Charge and sense lines add to the ramp node on the drawn core).
+
+Charge and sense lines add to the ramp node on the drawn core
+-------------------------------------------------------------
+
+The ratio decks were run to their end on the extracted core (``make -f tb/extracted.mk extracted``, one core a run, 72 to 117 minutes each beside other runs). At tt they read 5 pF at -2.58%, 2 pF at +0.48% and 30 pF at -4.76% against Cx/Cref, where the schematic core reads -0.95%, -0.01% and -1.46% (sign-off run of .ci/run), and B's ramp-node capacitance from its rise on 30 pF and on Cref is 81.3 fF against 11.9 fF on the schematic. At ss_cold and ff_hot 5 pF reads -2.91% and -3.36%, 2 pF +0.95% and -0.38%, 30 pF -5.07% and -5.21%, and the node 79.7 fF and 84.8 fF (doc/results/extracted.txt).
+
+The probe that measures Cx and Cref moves the charge and sense lines with the capacitor, so the lines' own wiring counts with the oscillator and not with the capacitor. On the drawn core each line runs from its oscillator's row down past Cref to its switches in the swap row: sns_b carries 38.1 fF and chg_b 24.8 fF, of which only 6.2 fF and 5.9 fF couple to cx (the extracted netlist of the 30 pF run, summed per net). The other 51 fF, together with the switches' junctions, add to each oscillator's node. With Cref at 2.15 pF, a node capacitance Cd of 80 fF on both oscillators reads (Cx + Cd)/(Cref + Cd) in place of Cx/Cref, -3.4% at 30 pF, -2.1% at 5 pF and +0.2% at 2 pF, and the delay adds the rest.
+
+This is not mended yet. Wire on the capacitor side of a swap switch belongs to Cx or Cref and counts in the ideal ratio, so the cure is in the floor plan: each oscillator's four swap switches are placed at its comparator, the lines shrink to a few micrometres, and the cx and cref nets run across the core in their place. The drawn core's figures stand in signoff/pending under extracted_core and node_capacitance.
 
 Operating point error after the unit change
 -------------------------------------------
@@ -338,6 +347,8 @@ Clock of the calibration run
 
 The power-up calibration on transistors (make -f tb/calibrate.mk calibrate-tt) fed its clock through a pin of 1k and 20 fF with 5 ns edges, as the convert bench does. One run on one core was stopped unfinished after about 1.5 hours. Its first 2.5 ms took 111,679 accepted time points and 358,404 Newton iterations in 706 s; the same deck with the clock from an XSPICE digital oscillator straight into the controller took 18,197 points and 89,447 iterations in 189 s (own runs at tt, beside a sign-off run). Nothing in the deck couples the clock pin to the analog circuit, so the calibration run now takes the digital clock, and the convert bench keeps the pin with its source impedance and edges. The whole run then took 82 minutes on one core and reached code 16 with busy low 57.98 ms after the release of rst_n, but ngspice printed two errors of the Icarus co-simulation shim, a time reversal at 35.937 ms and at 55.472 ms: the solver stepped back about 70 ns after the controller had been advanced to the later time. A controller that has seen a time twice may have counted an edge twice, so the run is void, its result is not recorded, and calibration_tt stays in signoff/pending. Whether the analog clock avoids the reversals is not known, because no run with it finished.
 
+The shim cannot take back a time it has handed to Icarus. The controller's outputs reached the analog side 1 ns after each clock edge, d_cosim's default delay, and every such change cut the analog step short to land on it. Where the solver then rejected that short step, it stepped back to a time before the one Icarus had already reached. With ``delay=300n`` on the controller's model no output change falls inside a step, because the largest step is 250 ns, and the outputs still reach the pins 300 ns after the clock edge, inside the 500 ns half period, so the controller acts in the same clock cycles. tb/calibrate.mk now fails the run when its logs hold any of the shim's time errors. The next run found code 16 with busy low 57.982 ms after the release of rst_n, no err, and no time error in its logs, in 86 minutes on one core beside other simulations (make -f tb/calibrate.mk calibrate-tt, doc/results/calibration_tt.txt).
+
 Model rows judged at one corner
 -------------------------------
 
@@ -352,3 +363,8 @@ Sign-off run past its length on two cores
 -----------------------------------------
 
 The sign-off run of .ci/run with the model took 51 minutes on 8 cores and 279 minutes of processor time, so a two-core machine would need about 140 minutes against CI's 120. The largest shares were the trim bench (30 samples) and the planted fault pinned_trim_on_b, which reruns read_5p over the model bench's 30 runs after the other benches, on a third of the cores. The trim bench now takes a 1 µs maximum step (Trim bench time), the convert bench starts its clock after the settle (Clock during the convert bench's settle), and pinned_trim_on_b is planted only at a release. The next sign-off run of .ci/run took 39.1 minutes on 8 cores and 240 minutes of processor time; by the age of each run's files, the trim bench took 84 minutes of it, the model bench 47, the convert bench 36, the comparator bench 15, the pair bench 13 and the supply bench 10, each run slowed by the seven beside it. Aiming a cheaper fault at model_agreement was tried on copies and given up: the model agreed with the ratio deck within 0.3% with the vth decoupling cut to none (the bench stopped: the ramp peaked 20% above the vth it read), the park path removed (+0.108%), the comparator tail at ten times its length (-0.238%) and the tail's gate on vpb (-0.046%) (own signoff sim of the agree bench at tt), because the model is fitted on the same circuit. A sign-off run of .ci/run pinned to two cores with taskset, beside other simulations on the other six, spent 117 minutes on the alswap rows alone and passed 130 minutes in all, so the two-core limit is still missed (signoff/pending, ci_two_cores).
+
+Trim sweep table older than the mirrors
+---------------------------------------
+
+doc/results/trim_sweep.csv was written at fe922aa, before the bias and oscillator mirrors were written as separate units (b054991), and the design note and the datasheet kept quoting it for the present schematics. Nothing reran the sweep when the mirrors changed, because it is a make target outside the sign-off. ``make trim-sweep`` was rerun on the present schematics and the table, this note's figures above and the datasheet's run 5 were replaced. The step sigma from 15 to 16 fell from 0.093 to 0.076 LSB and the residual widened from ±0.25% to −0.31% and +0.28%, still within the ±0.5% of trim_residual.

@@ -182,7 +182,7 @@ Found in the project's own runs
 Rows against the case they guard
 --------------------------------
 
-Each project row of the model was run once on a copy with the case it guards planted, at one corner, through ``signoff sim`` on the schematic. None of these copies is part of the project; the faults that CI plants are the ``[[fault]]`` entries of ``signoff/alswap.toml``.
+Each project row of the model, and the trim rows after the trim bench took its 1 µs maximum step, was run once on a copy with the case it guards planted, at one corner, through ``signoff sim`` on the schematic. None of these copies is part of the project; the faults that CI plants are the ``[[fault]]`` entries of ``signoff/alswap.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -200,3 +200,6 @@ Each project row of the model was run once on a copy with the case it guards pla
    * - model_agreement
      - the node capacitance left out of the fit (model/fit.py, Cd = 0)
      - tt: model ratio 2.4749 against 2.4590 from the ratio deck, +0.648% against 0.3%.
+   * - trim_in_range, trim_residual
+     - A's pinned trim units wired onto B's summing node (tests/faults/pinned_trim_on_b.patch), on the trim bench with its 1 µs maximum step
+     - ss_cold, 2 samples: no code in range on either sample, best code 0 with a residual of -9.52% and -9.31% against ±0.5% (signoff sim of the trim bench, schematic). The same bench meets both rows over 30 seeds on the product (run of .ci/run).

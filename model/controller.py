@@ -196,12 +196,9 @@ class Controller:
             if index == 1:
                 counted_clocks.append(clock_of(time))
 
-        count = 0
-        for clock in counted_clocks:
-            if opening < clock <= closing:
-                count += 1
-                if count > COUNTER_LIMIT:
-                    raise Overflow("up counter passed 4095")
+        count = sum(opening < clock <= closing for clock in counted_clocks)
+        if count > COUNTER_LIMIT:
+            raise Overflow("up counter passed 4095")
         self.clock = closing
         return count
 

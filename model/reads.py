@@ -14,28 +14,26 @@ def error_pct(count, preset, cx, cref):
     return 100 * (count / (preset * cx / cref) - 1)
 
 
-def calibrated_read(a, b, cx, cref, vdd, preset=PRESET, chop=False, seed=1, read_vdd=None):
-    """Calibrate at vdd, then read cx at read_vdd (vdd when not given); returns (code, count)."""
-    supply = {"vdd": vdd}
-    conditions = Conditions(lambda time: supply["vdd"], lambda time: cx, cref)
+def calibrated_reads(a, b, sensors, cref, vdd, preset=PRESET, seed=1, chop=False, read_vdd=None):
+    """One calibration at vdd, then a read of each capacitance in turn at read_vdd (vdd when
+    not given); returns (code, [counts])."""
+    state = {"cx": sensors[0], "vdd": vdd}
+    conditions = Conditions(lambda time: state["vdd"], lambda time: state["cx"], cref)
     controller = Controller(a, b, conditions, seed)
     code = controller.calibrate()
     if read_vdd is not None:
-        supply["vdd"] = read_vdd
-    return code, controller.convert(preset, chop)
-
-
-def calibrated_reads(a, b, sensors, cref, vdd, preset=PRESET, seed=1):
-    """One calibration at vdd, then a read of each capacitance in turn; returns (code, [counts])."""
-    state = {"cx": sensors[0]}
-    conditions = Conditions(lambda time: vdd, lambda time: state["cx"], cref)
-    controller = Controller(a, b, conditions, seed)
-    code = controller.calibrate()
+        state["vdd"] = read_vdd
     counts = []
     for cx in sensors:
         state["cx"] = cx
-        counts.append(controller.convert(preset))
+        counts.append(controller.convert(preset, chop))
     return code, counts
+
+
+def calibrated_read(a, b, cx, cref, vdd, preset=PRESET, chop=False, seed=1, read_vdd=None):
+    """calibrated_reads of one capacitance; returns (code, count)."""
+    code, counts = calibrated_reads(a, b, [cx], cref, vdd, preset, seed, chop, read_vdd)
+    return code, counts[0]
 
 
 def worse(first, second):

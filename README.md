@@ -24,7 +24,7 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (39.1 minutes on 8 cores, 240 minutes of processor time). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core), and the drawn core's own figures are under Layout of the core.
+Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (39.1 minutes on 8 cores, 240 minutes of processor time). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core). The drawn core's own figures are under Layout of the core, and the ratio decks on it under Ratio on the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -56,7 +56,7 @@ Figures of the error model (doc/model.rst), with its parameters from block runs 
 | read_30p (project row) | ±2.5% | -2.01% to -1.25% | -2.04% to -1.33% | -2.18% to -1.40% | model |
 | cross_supply (project row at ss_cold), cross_supply_hot (project row at ff_hot, pending): chopped 30 pF read, calibrated at one supply limit and read at the other | ±2.5% | | -1.92% to -1.56% | -2.56% to -2.10%, 2 of 10 outside | model |
 
-The transistor-level calibration at tt (`make -f tb/calibrate.mk calibrate-tt`) has no recorded result: its one whole run reached code 16 in 57.98 ms, but the co-simulation reported two time reversals, which void it (signoff/pending, calibration_tt).
+One power-up calibration on transistors at tt, the schematic core with the controller's RTL in co-simulation and 5 pF on Cx, found code 16 with busy low 57.98 ms after the release of rst_n, and its logs hold no time reversal of the co-simulation (`make -f tb/calibrate.mk calibrate-tt`, 86 minutes on one core beside other runs, doc/results/calibration_tt.txt).
 
 Rows in `signoff/pending` are not met or not built yet, each with its reason; `make check` prints that list before it runs the sign-off.
 
@@ -105,13 +105,38 @@ signoff/cdc_core.toml holds the drawing checks and one row on the core alone (be
 
 `python3 layout/wiring.py NETLIST NET...` sums the capacitance of nets in an extracted netlist, such as build/signoff/cdc_core/netlists/cdc_core.spice after a sign-off run. The planted fault tests/faults/dummy_column.patch turns the last active column of the array into dummies and is caught by LVS.
 
+### Ratio on the extracted core
+
+The ratio decks with the drawn core extracted with capacitance only, and bias, threshold and level shifters from their schematics (`make -f tb/extracted.mk extracted`, one core and 72 to 117 minutes a run, doc/results/extracted.txt). They miss, because the charge and sense lines of the drawn core add about 70 fF to each oscillator's ramp node (doc/design_notes.rst, Charge and sense lines add to the ramp node on the drawn core), and stand in signoff/pending under extracted_core.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -2.58% | -2.91% | -3.36% |
+| ratio_2p (project row) | ±2.0% | +0.48% | +0.95% | -0.38% |
+| ratio_30p (project row) | ±2.0% | -4.76% | -5.07% | -5.21% |
+| node_capacitance (project row) | 12 fF | 81.3 fF | 79.7 fF | 84.8 fF |
+| A's period on Cref at code 16 | | 50.5 µs | 52.4 µs | 45.4 µs |
+
 ## Building and testing
 
 The test command is
 
     make check
 
-It netlists the schematics with xschem, draws the core in Magic, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. Other targets: `make layout` (the core's GDS in build/layout and its LVS netlist), `make picture` (doc/cdc_core_layout.png from that GDS), `make logic` (the controller's Verilator bench and Icarus reset test alone), `make flow` (cdc_ctrl through the kit's OpenROAD flow), `make trim-sweep` (every trim code over 30 mismatch seeds at ss_cold, recorded in doc/results/trim_sweep.csv; not part of `make check`). `make -f tb/calibrate.mk calibrate-tt` simulates one power-up calibration on transistors at tt with the controller in co-simulation, which took 82 minutes on one core, and records the code and its time in doc/results/calibration_tt.txt, `make plots` (the datasheet's plots from doc/results and the sign-off values of signoff/alswap.toml, by doc/plots.py) and `make schematic-picture` (doc/cdc_osc.png from the oscillator's schematic, through xschem's SVG export and rsvg-convert).
+It netlists the schematics with xschem, draws the core in Magic, compiles the controller for co-simulation, runs the unit tests, prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the distribution packages it needs and calls it. The other targets are not part of `make check`.
+
+| Target | What it does |
+|---|---|
+| `make layout` | the core's GDS in build/layout and its LVS netlist |
+| `make picture` | doc/cdc_core_layout.png from that GDS |
+| `make logic` | the controller's Verilator bench and Icarus reset test alone |
+| `make flow` | cdc_ctrl through the kit's OpenROAD flow |
+| `make trim-sweep` | every trim code over 30 mismatch seeds at ss_cold, recorded in doc/results/trim_sweep.csv |
+| `make model-records` | the model's longer records (linearity, spectrum, temperature and supply grid, supply ramp), recorded in doc/results/model_*.csv |
+| `make plots` | the datasheet's plots from doc/results and the sign-off values of signoff/alswap.toml, by doc/plots.py |
+| `make schematic-picture` | doc/cdc_osc.png from the oscillator's schematic, through xschem's SVG export and rsvg-convert |
+| `make -f tb/calibrate.mk calibrate-tt` | one power-up calibration on transistors at tt with the controller in co-simulation (86 minutes on one core), recorded in doc/results/calibration_tt.txt |
+| `make -f tb/extracted.mk extracted` | the ratio decks on the drawn core extracted with capacitance only (benches/extracted.toml), one core and an hour or more a run, recorded in doc/results/extracted.txt |
 
 `.ci/run` installs matplotlib with pip for the plots and their tests. The project needs these tools, which it does not install: `signoff`, ngspice 45 with its XSPICE code models and the Icarus co-simulation library, xschem, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, the SKY130 kit in `$PDK_ROOT`, and rsvg-convert for `make schematic-picture`.
 
