@@ -201,6 +201,13 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - +0.28
      - counts
      - schematic, run 1
+   * - The same
+     - 5 pF, M = 16, code 16, controller in co-simulation
+     - -1.96
+     - -0.46
+     - -0.46
+     - counts
+     - extracted, run 8
    * - Ratio error Tx/Tref (±1.5)
      - 5 pF, code 16
      - -1.16
@@ -224,23 +231,23 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - schematic, run 1
    * - Ratio error Tx/Tref (±1.5, not met)
      - 5 pF, code 16
-     - -3.36
-     - -2.58
-     - -2.58
+     - -2.57
+     - -2.15
+     - -2.15
      - %
      - extracted, run 8
    * - Ratio error Tx/Tref (±2.0, project, not met)
      - 2 pF, code 16
-     - -0.38
-     - +0.48
-     - +0.95
+     - -0.28
+     - +0.37
+     - +0.79
      - %
      - extracted, run 8
    * - Ratio error Tx/Tref (±2.0, project, not met)
      - 30 pF, code 16
-     - -5.21
-     - -4.76
-     - -4.76
+     - -4.26
+     - -3.75
+     - -3.75
      - %
      - extracted, run 8
    * - Change of Tx/Tref with supply (±0.5)
@@ -266,9 +273,9 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - schematic, run 1
    * - Ramp-node capacitance (12 max, project, not met)
      - oscillator B, 30 pF and Cref
-     - 79.7
-     - 81.3
-     - 84.8
+     - 56.2
+     - 56.2
+     - 59.3
      - fF
      - extracted, run 8
    * - Ramp start after reset, over vth (±0.01, project, not met)
@@ -299,6 +306,13 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - +0.317
      - %
      - schematic, run 1
+   * - The same
+     - ss_cold, 30 seeds, from periods at the end and centre codes, 30 of 30 in range
+     - -0.288
+     -
+     - +0.295
+     - %
+     - extracted, run 8
    * - Trim step
      - nominal, one mirror unit of 160
      -
@@ -341,18 +355,25 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - 102.4
      - µs
      - schematic, run 1
+   * - The same
+     - worse of a fast and a slow ramp
+     - 78.5
+     - 105.4
+     - 119.3
+     - µs
+     - extracted, run 8
    * - Period of B over A, minus one (±0.31, project)
      - each on Cref at code 16
-     - -0.083
-     - -0.009
-     - -0.004
+     - +0.035
+     - +0.102
+     - +0.276
      - %
      - extracted, run 1
    * - Period of A on Cref
      - code 16
-     - 45.4
-     - 50.6
-     - 52.5
+     - 45.1
+     - 50.2
+     - 52.0
      - µs
      - extracted, run 1
    * - Oscillator-domain power, logic excluded (12 max)
@@ -362,6 +383,13 @@ Min and max are the lowest and highest figures over the three corners, and typic
      -
      - µW
      - schematic, run 1
+   * - The same
+     - 1.8 V, tt, Cx = 10 pF
+     -
+     - 6.12
+     -
+     - µW
+     - extracted, run 8
    * - Read of 5 pF after calibration (320 ± 8)
      - M = 128, every corner, with mismatch
      - 316
@@ -405,7 +433,7 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - %
      - model, run 1; 2 of 10 samples miss, see signoff/pending
 
-The specification holds the 5 pF ratio on the extracted core, where it is missed (extracted, run 8). The charge and sense lines of the drawn core add about 70 fF to each oscillator's ramp node, so the extracted core reads (Cx + Cd)/(Cref + Cd) with Cd near 80 fF (doc/design_notes.rst, Charge and sense lines add to the ramp node on the drawn core, and extracted_core in signoff/pending). The other converter figures come from the schematic core, because a converter deck on the extracted core takes an hour or more on one core. The ramp-node capacitance at ss_cold and the ramp start after reset miss their project rows and stand in signoff/pending with their causes. The model's typical figures are the median of its 10 samples at tt, its minimum and maximum over tt, ss_cold and ff_hot and 10 samples each. The model's reads include the pulling of one oscillator by the other through vth, with the step of vth measured at each corner (0.088 mV at tt). The model misses the specification's 2.5% at ff, 70 C when it calibrates at one supply limit and reads 30 pF at the other, because the error that both oscillators share at 0.9 V, which the chopped read does not cancel, reaches -2.57% at 30 pF on the transistors there.
+The specification holds the 5 pF ratio on the extracted core, where it is missed (extracted, run 8). The wiring of the drawn core adds about 45 fF to each oscillator's ramp node, so the extracted core reads (Cx + Cd)/(Cref + Cd) with Cd near 56 fF (doc/design_notes.rst, Charge and sense lines add to the ramp node on the drawn core, and extracted_core in signoff/pending). On the extracted core the conversion, the trim bench, the start-up, the power and the supply figure meet their rows (run 8, README, Runs on the extracted core). The sign-off's converter figures come from the schematic core, because a convert deck on the extracted core takes 54 minutes or more on one core. The ramp-node capacitance at ss_cold and the ramp start after reset miss their project rows and stand in signoff/pending with their causes. The model's typical figures are the median of its 10 samples at tt, its minimum and maximum over tt, ss_cold and ff_hot and 10 samples each. The model's reads include the pulling of one oscillator by the other through vth, with the step of vth measured at each corner (0.088 mV at tt). The model misses the specification's 2.5% at ff, 70 C when it calibrates at one supply limit and reads 30 pF at the other, because the error that both oscillators share at 0.9 V, which the chopped read does not cancel, reaches -2.57% at 30 pF on the transistors there.
 
 .. image:: trim_transfer.png
    :alt: trim transfer with the best code and residual of each seed
@@ -473,6 +501,6 @@ Runs
    * - 7
      - ``make -f tb/calibrate.mk calibrate-tt``: the power-up calibration at tt, the schematic core with the controller's RTL in co-simulation and a digital clock (doc/results/calibration_tt.txt).
    * - 8
-     - ``make -f tb/extracted.mk extracted``: the ratio decks on the drawn core extracted with capacitance only, with bias, threshold and level shifters from their schematics (doc/results/extracted.txt).
+     - ``make -f tb/extracted.mk extracted``: the ratio, convert and startup decks at every corner, power and supply at tt and the 30-seed trim bench at ss_cold on the drawn core extracted with capacitance only, with bias, threshold and level shifters from their schematics (doc/results/extracted.txt).
 
 Runs 4 to 8 were made on the present schematics and layout.

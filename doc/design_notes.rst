@@ -296,7 +296,7 @@ On the redrawn core, A's period on Cref read 63.7 µs at ss_cold and 50.6 µs at
 Extracted core too slow for the converter benches
 --------------------------------------------------
 
-With the extracted core as the cell of the converter benches, the 5 pF, 2 pF and 30 pF ratio decks and the convert deck each ran past 30 minutes at tt (signoff sim), against 1.5 minutes for the 30 pF deck and 11 minutes for the convert deck on the schematic. Over the first 40 µs the 5 pF deck took 2,352 time points and 39.7 s on the extracted core against 1,147 points and 8.3 s on the schematic, with 2.6 ms against 1.1 ms a Newton iteration; with its net probe on, 33 iterations a point (own runs with rusage). Three changes were tried: the KLU solver, A's trim pinned without its decoder (146 devices fewer), and the probe's forcing resistance raised from 1 mΩ to 1 Ω, which removed the picosecond steps but not the rest. The alswap configuration therefore still simulates the schematic core, and the drawn core is judged in signoff/cdc_core.toml on its own row; the pending list carries the extracted runs under extracted_core. Run to their end by ``make -f tb/extracted.mk extracted``, the ratio decks took 72 to 117 minutes each on one core beside other runs, and their figures are in the next note (Charge and sense lines add to the ramp node on the drawn core).
+With the extracted core as the cell of the converter benches, the 5 pF, 2 pF and 30 pF ratio decks and the convert deck each ran past 30 minutes at tt (signoff sim), against 1.5 minutes for the 30 pF deck and 11 minutes for the convert deck on the schematic. Over the first 40 µs the 5 pF deck took 2,352 time points and 39.7 s on the extracted core against 1,147 points and 8.3 s on the schematic, with 2.6 ms against 1.1 ms a Newton iteration; with its net probe on, 33 iterations a point (own runs with rusage). Three changes were tried: the KLU solver, A's trim pinned without its decoder (146 devices fewer), and the probe's forcing resistance raised from 1 mΩ to 1 Ω, which removed the picosecond steps but not the rest. The alswap configuration therefore still simulates the schematic core, and the drawn core is judged in signoff/cdc_core.toml on its own row; the pending list carries the extracted runs under extracted_core. Run to their end by ``make -f tb/extracted.mk extracted``, the ratio decks took 72 to 117 minutes each on one core beside other runs, and their figures are in the next note (Charge and sense lines add to the ramp node on the drawn core). On the drawing with the swap gates at the comparators (same note) the same target ran each ratio deck in 9 to 29 minutes and the convert deck in 54 minutes at tt, beside ten other runs on eight cores, while the 5 pF deck on the former drawing, run beside them at tt, had not ended its 404 µs probe run after 36 minutes. The cause of the former drawing's slowness was not examined further. The supply deck on the present drawing ran its two transients at 0.9 V in 60 minutes and then did not end its net probe at 1.8 V in 54 minutes, where the 30 pF deck at ff_hot, also at 1.8 V, took 3 minutes for its probe, and it was stopped; supply_ratio has no figure on the extracted core. At 54 minutes a convert deck and about 9 minutes a trim sample (30 samples in 66 minutes on four cores), the converter benches on the extracted core would still take the sign-off run far past its length, so the alswap configuration keeps the schematic core and the make target records the extracted figures.
 
 Charge and sense lines add to the ramp node on the drawn core
 -------------------------------------------------------------
@@ -305,7 +305,14 @@ The ratio decks were run to their end on the extracted core (``make -f tb/extrac
 
 The probe that measures Cx and Cref moves the charge and sense lines with the capacitor, so the lines' own wiring counts with the oscillator and not with the capacitor. On the drawn core each line runs from its oscillator's row down past Cref to its switches in the swap row: sns_b carries 38.1 fF and chg_b 24.8 fF, of which only 6.2 fF and 5.9 fF couple to cx (the extracted netlist of the 30 pF run, summed per net). The other 51 fF, together with the switches' junctions, add to each oscillator's node. With Cref at 2.15 pF, a node capacitance Cd of 80 fF on both oscillators reads (Cx + Cd)/(Cref + Cd) in place of Cx/Cref, -3.4% at 30 pF, -2.1% at 5 pF and +0.2% at 2 pF, and the delay adds the rest.
 
-This is not mended yet. Wire on the capacitor side of a swap switch belongs to Cx or Cref and counts in the ideal ratio, so the cure is in the floor plan: each oscillator's four swap switches are placed at its comparator, the lines shrink to a few micrometres, and the cx and cref nets run across the core in their place. The drawn core's figures stand in signoff/pending under extracted_core and node_capacitance.
+Wire on the capacitor side of a swap switch belongs to Cx or Cref and counts in the ideal ratio, so the cure is in the floor plan. Each oscillator's four swap gates now stand in its own row between its comparator and its charge path (layout/cdc_core.tcl, procedure oscillator), like devices together; the selects and the reset gating stay around Cref, and the cx and cref nets run across the oscillator row in place of the lines. LVS still matches and DRC is clean, and the core grew from 79,771 to 82,481 µm² (signoff run of signoff/cdc_core.toml). The lines carry 19.4 fF (sns_b) and 13.1 fF (chg_b), of which 1.9 and 2.1 fF couple to cx and cref (layout/wiring.py over the extracted core). With ``make -f tb/extracted.mk extracted`` B's node reads 56.2 fF at tt, 56.2 fF at ss_cold and 59.3 fF at ff_hot, 30 pF -3.75%, -4.26% and -4.08%, 5 pF -2.15%, -2.57% and -2.57%, and 2 pF +0.37%, +0.79% and -0.28% (doc/results/extracted.txt). That is about 25 fF and 0.8% to 1.1% at 30 pF better, and still outside every ratio row but 2 pF.
+
+Three own runs of the 30 pF deck at tt, on the netlist that the make target's 30 pF run at tt wrote, with some of the extracted core's wiring capacitors taken out, place the rest. With every wiring capacitor of the core taken out, the node reads 11.86 fF and 30 pF -1.43%, the schematic's figures (11.9 fF, -1.46%), so the devices are drawn as the schematic has them. With only the capacitors on the four lines taken out, the node reads 27.1 fF and 30 pF -2.61%; with those and the capacitors on both comparators' tails, 27.1 fF and -2.52%. The lines' wiring therefore gives 29 fF of the node, and about 15 fF comes from wiring elsewhere that has not been found. The ratio rows on the extracted core and node_capacitance stay in signoff/pending with these figures.
+
+Core row at ss_cold on the redrawn core
+---------------------------------------
+
+With the swap gates moved into the oscillator rows, the sign-off run of signoff/cdc_core.toml gave the core bench no figure at ss_cold: the plain first Newton attempt of the operating point raised 2.8e210 to a power, ngspice printed "out of range for ^", and the run gave no value, though gmin stepping then found the point. The core configuration now takes ngspice's noopiter option, as the converter decks do (Operating point error after the unit change). The row then read +0.276% at ss_cold against its 0.31%, with A's period drifting -0.47% between its two turns, and +0.102% at tt and +0.035% at ff_hot (signoff run of signoff/cdc_core.toml, SIGNOFF PASS). The former drawing with the same option read +0.027% at ss_cold with a drift of -0.21% (own signoff sim at ss_cold). The same deck with its first turn 1.6 ms after power-up in place of 0.6 ms read +0.032% at ss_cold with a drift of 0.002% (own run of the deck that the sign-off wrote), so most of the +0.276% is a slow settling after power-up that the bench's straight line through A's two turns does not remove, and not a difference between A and B. Why the redrawn core settles slower at ss_cold was not examined. The bench is unchanged, and the row is met with 0.034% to spare at ss_cold.
 
 Operating point error after the unit change
 -------------------------------------------

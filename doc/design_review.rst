@@ -112,7 +112,7 @@ Review of the first cut
      - The two reset paths differ: the cx switch (W 24 µm, released through L 6 µm) leaves 18 to 28 fC on 30 pF that the 2 µm Cref switch does not, and calibration, which runs both oscillators on Cref, cannot see it. 2 pF read +1.56% (tt) and +2.03% (ss_cold), 30 pF -1.98% and -2.28%.
      - serious
      - Both capacitors get the same path and driver: a wide nfet_01v8 (W 20 µm) that discharges 30 pF within the pulse, and a hold switch (nfet_01v8_lvt W 1 µm) that keeps the node at ground while the wide one opens and is released 50 to 80 ns later by a timer of two vpt units. The oscillator's timer capacitor was removed to shorten the fixed delay (pulse 113, 79 and 71 ns at ss_cold, tt and ff_hot). ratio_2p and ratio_30p were tightened to ±2.0%. The ramp-node capacitance stays above its 12 fF row (13.3 to 17.0 fF, most of it the comparator's sense device near the trip), after three resizes of the comparator that each broke another row.
-     - bench ``ratio`` at 2, 5 and 30 pF at every corner (rows ratio_5p, ratio_2p, ratio_30p at ±2.0%, node_capacitance), on the extracted core in the sign-off.
+     - bench ``ratio`` at 2, 5 and 30 pF at every corner (rows ratio_5p, ratio_2p, ratio_30p at ±2.0%, node_capacitance), on the schematic core in the sign-off, and on the extracted core by ``make -f tb/extracted.mk extracted`` (signoff/pending, extracted_core).
    * - D3
      - reset_residual sampled v(cx) when rst fell, about 200 ns before the switch's gate was low, so it read +0.0027% where the true start was -0.153% of vth at tt.
      - serious
@@ -177,6 +177,16 @@ Found in the project's own runs
      - moderate
      - The bench times a whole period of A on Cref and B on 2 pF at each other supply limit, and the fit takes the period left over as that supply's shift of t\ :sub:`d`.
      - bench ``model``, rows cross_supply and cross_supply_hot: at ff_hot two samples moved from -3.06% and -3.21% to -2.56% and -2.54% (own signoff sim).
+   * - P5
+     - On the first drawing each oscillator's charge and sense lines ran from its row down past Cref to the swap matrix, about 63 fF of wire, most of it to nets that stay put. That wire counts with the ramp node, not with Cx or Cref, so B's node read 81.3 fF against 11.9 fF on the schematic and 30 pF read -4.76% at tt on the extracted core.
+     - serious
+     - Partly mended: the swap gates stand in each oscillator's row between its comparator and its charge path, so the cx and cref nets carry the long wire. The node reads 56.2 fF and 30 pF -3.75% at tt; 29 fF of the node is still the lines' own wiring and about 15 fF is wiring not yet found (doc/design_notes.rst, Charge and sense lines add to the ramp node on the drawn core). Listed under extracted_core and node_capacitance in signoff/pending.
+     - ``make -f tb/extracted.mk extracted`` (doc/results/extracted.txt), whose node_capacitance figure reads the lines: 81.3 fF on the first drawing and 56.2 fF on the present one at tt, and 27.1 fF in an own run of the same deck with the lines' wiring capacitors taken out.
+   * - P6
+     - The core bench times A's first turn 0.6 ms after power-up. On the redrawn core A's period still drifts -0.47% between its two turns at ss_cold, and the straight line through them leaves +0.276% in core_period_match against its 0.31%, most of which is settling and not a difference between A and B.
+     - minor
+     - None yet: the row is met, and the bench is unchanged. Why the redrawn core settles slower at ss_cold was not examined.
+     - signoff run of signoff/cdc_core.toml (+0.276% at ss_cold), and an own run of the same deck with the first turn at 1.6 ms (+0.032%, drift 0.002%); doc/design_notes.rst, Core row at ss_cold on the redrawn core.
 
 
 Rows against the case they guard

@@ -228,8 +228,10 @@ proc place_centre {item} {
 # blocks
 
 proc oscillator {side} {
-    block osc_$side [dict create vdd vdd vss vss vpb vpb vpt vpt vth vth vcas vcas \
-        en en_$side isum isum_$side chg chg_$side sns sns_$side rst rst_$side out out_$side]
+    set ports [dict create vdd vdd vss vss vpb vpb vpt vpt vth vth vcas vcas \
+        en en_$side isum isum_$side chg chg_$side sns sns_$side rst rst_$side out out_$side cx cx cref cref]
+    foreach line {cx_on cx_off cref_on cref_off} { dict set ports $side$line swap/$side$line }
+    block osc_$side $ports
 
     # enable
     mos pfet_01v8_lvt 0.84 0.35 1 disable en vdd vdd
@@ -270,16 +272,25 @@ proc oscillator {side} {
     mos pfet_01v8_lvt 1 1 1 decision_n vpt vdd vdd
     mos nfet_01v8_lvt 8 0.5 2 decision_n decision vss vss
 
+    # comparator: tail, then both pairs interdigitated abba on shared source strips
+    mos pfet_01v8_lvt 24 1 24 tail vpt vdd vdd
+    fingers nfet_01v8_lvt 8 0.5 {vss mirror vss decision vss decision vss mirror vss} [lrepeat 8 mirror] vss
+    fingers pfet_01v8_lvt 7 1.4 {decision tail mirror tail decision} {vth sns sns vth} tail
+
+    # the swap matrix's gates of this oscillator's lines stand between its comparator and its
+    # charge path, so that the sense and charge lines are a few micrometres long and the wire to
+    # the capacitors is on the cx and cref nets, which count in Cx and Cref and not in the node;
+    # like devices sit together, so that the row crosses from one well to the other only twice
+    foreach node {cx cref} { mos pfet_01v8 0.42 0.35 1 $node $side${node}_off sns vdd }
+    foreach node {cx cref} { mos nfet_01v8_lvt 0.42 0.35 1 $node $side${node}_on sns vss }
+    foreach node {cx cref} { mos nfet_01v8_lvt 0.42 0.35 1 $node $side${node}_on chg vss }
+    foreach node {cx cref} { mos pfet_01v8 0.42 0.35 1 $node $side${node}_off chg vdd }
+
     # charge path, and the park path that carries the mirror current while the oscillator is off
     mos pfet_01v8_lvt 1 0.35 1 feed disable isum vdd
     mos pfet_01v8_lvt 2 0.5 2 chg vcas feed vdd
     mos pfet_01v8_lvt 1 0.35 1 park enable isum vdd
     mos pfet_01v8_lvt 2 0.5 2 vss vcas park vdd
-
-    # comparator: tail, then both pairs interdigitated abba on shared source strips
-    mos pfet_01v8_lvt 24 1 24 tail vpt vdd vdd
-    fingers nfet_01v8_lvt 8 0.5 {vss mirror vss decision vss decision vss mirror vss} [lrepeat 8 mirror] vss
-    fingers pfet_01v8_lvt 7 1.4 {decision tail mirror tail decision} {vth sns sns vth} tail
     return $::items
 }
 
@@ -399,16 +410,13 @@ proc selector {name} {
     mos pfet_01v8 0.42 0.35 1 ${name}_off ${name}_on vdd vdd
     mos nfet_01v8 0.42 0.35 1 ${name}_off ${name}_on vss vss
 }
-proc gate_pair {node line name} {
-    mos nfet_01v8_lvt 0.42 0.35 1 $node ${name}_on $line vss
-    mos pfet_01v8 0.42 0.35 1 $node ${name}_off $line vdd
-}
 proc swap_block {} {
     block swap [dict create vdd vdd vss vss vpt vpt cref cref cx cx chg_a chg_a sns_a sns_a rst_a rst_a \
         chg_b chg_b sns_b sns_b rst_b rst_b s_acref s_acref s_acx s_acx s_bcref s_bcref s_bcx s_bcx]
 }
 
-# one side's share of the swap: the select, gates and reset branch of both capacitor nodes, cx outside
+# one side's share of the swap: the select and reset branch of both capacitor nodes, cx outside;
+# the gates that join the lines to the capacitors are drawn with the oscillator
 proc swap_side {side} {
     swap_block
     foreach node {cx cref} {
@@ -416,8 +424,6 @@ proc swap_side {side} {
         mos nfet_01v8 0.84 0.35 1 ${node}_stack_$side $side${node}_on vss vss
         mos nfet_01v8 0.84 0.35 1 ${node}_either $side${node}_on vss vss
         selector $side$node
-        gate_pair $node chg_$side $side$node
-        gate_pair $node sns_$side $side$node
     }
     return $::items
 }
@@ -755,7 +761,8 @@ proc place_trunk {net wanted mirrored} {
 }
 
 # floorplan, top to bottom: trim logic, the unit array with the trim switches, both oscillators with
-# the comparators side by side at the axis, the swap matrix around cref, and the two reset paths
+# their comparators, swap gates and charge paths towards the axis, the selects and reset gating
+# around cref, and the two reset paths
 
 load cdc_core
 

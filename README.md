@@ -24,7 +24,7 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (39.1 minutes on 8 cores, 240 minutes of processor time). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core). The drawn core's own figures are under Layout of the core, and the ratio decks on it under Ratio on the extracted core.
+Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (47.9 minutes on 8 cores, 305 minutes of processor time; every alswap figure is the same as in the run before the swap gates moved into the oscillator rows, because the alswap benches simulate the schematic core). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core). The drawn core's own figures are under Layout of the core, and the converter decks on it under Runs on the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -83,39 +83,46 @@ The core is drawn by one Magic script, layout/cdc_core.tcl, from the kit's devic
 
 - B's trim decoder, in rows of minimum logic on B's side, each gate's pull-up beside its pull-down; A's trim switches are tied to the rails at code 16 and need no decoder;
 - one array of 10 rows and 36 columns, with a dummy column at each end and an n-tap ring, holding the 288 mirror units and the 62 trim units. Every net takes places in pairs turned through 180 degrees about the centre, B's places mirror A's, and trim pair j holds units 2j and 2j+1 in its own column, so each set of units has its centroid at the centre and code 16 turns on eight whole pairs. The trim switches, each in its own well on its unit's node, stand below their columns, and vpb leaves over the top of the array;
-- both oscillators, with their park paths beside the charge paths, and the two comparators, each input pair interdigitated ABBA, side by side at the axis;
-- the swap matrix of both sides around Cref, which sits on the axis;
+- both oscillators, each with its comparator (input pair interdigitated ABBA), then the four swap gates of its charge and sense lines, then its charge and park paths towards the axis;
+- the swap selects and the reset gating of both sides around Cref, which sits on the axis;
 - the reset paths of Cref and Cx, drawn by one procedure and mirrored about the axis.
 
 Each row has a channel of third-metal tracks below it, in which a net of A and its twin of B share a track. The bias lines vpt, vth and vcas run farthest from the row between vdd and vss, so that no switching line runs beside them. Nets that reach several rows or a port climb fourth-metal trunks, placed as mirrored pairs for A and B and for the supplies and bias lines, and the ports are labelled on them (vpb on its strap). doc/cdc_core_layout.png is drawn from the GDS by `make picture`.
 
-signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from its part of the sign-off run of .ci/run on the present tree (the three corners of the core bench took 317 s, beside other simulations), extracted with capacitance only, with the wiring summed by layout/wiring.py over the extracted cdc_core of that run:
+signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from `signoff run signoff/cdc_core.toml` on the present tree (SIGNOFF PASS; the three corners of the core bench took 649 s, beside other simulations), extracted with capacitance only, with the wiring summed by layout/wiring.py over the extracted cdc_core of that run:
 
 | Item | Figure |
 |---|---|
-| area (bounding box) | 79,771 µm² |
+| area (bounding box) | 82,481 µm² |
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS against build/netlist/cdc_core.spice | match; 144 units on isum_a and on isum_b, 62 trim units each on its own node, 30 dummies, A's trim switches on the rails |
-| wiring on cref | 140.3 fF, of which 86.9 fF is Magic's overlap inside the kit's MIM |
-| wiring on cx | 59.3 fF |
-| wiring on chg_a, sns_a, chg_b, sns_b | 24.6, 38.0, 24.8, 38.1 fF |
-| wiring on isum_a, isum_b | 269.6, 297.1 fF, of which 58.6 and 57.5 fF to vpb |
-| core_period_match (limit ±0.31%, half a trim step) | -0.009% tt, -0.083% ss_cold, -0.004% ff_hot (sign-off run of .ci/run on the present tree); schematic -0.025% tt, -0.068% ss_cold (signoff sim) |
-| A's period on Cref at code 16 | 50.6 µs tt, 52.5 µs ss_cold, 45.4 µs ff_hot (the same run); schematic 45.8 µs tt, 47.6 µs ss_cold |
+| wiring on cref | 146.8 fF; on the former drawing, with the same capacitor, 86.9 fF of its 140.3 fF was Magic's overlap inside the kit's MIM (not recounted here) |
+| wiring on cx | 48.6 fF |
+| wiring on chg_a, sns_a, chg_b, sns_b | 13.2, 18.9, 13.1, 19.4 fF |
+| wiring on isum_a, isum_b | 268.9, 296.7 fF, of which 58.6 and 57.5 fF to vpb |
+| core_period_match (limit ±0.31%, half a trim step) | +0.102% tt, +0.276% ss_cold, +0.035% ff_hot; at ss_cold +0.032% with the first turn 1.6 ms after power-up in place of 0.6 ms (own run of the same deck, doc/design_notes.rst, Core row at ss_cold on the redrawn core); schematic -0.025% tt, -0.068% ss_cold (signoff sim) |
+| A's period on Cref at code 16 | 50.2 µs tt, 52.0 µs ss_cold, 45.1 µs ff_hot (the same run); schematic 45.8 µs tt, 47.6 µs ss_cold |
 
 `python3 layout/wiring.py NETLIST NET...` sums the capacitance of nets in an extracted netlist, such as build/signoff/cdc_core/netlists/cdc_core.spice after a sign-off run. The planted fault tests/faults/dummy_column.patch turns the last active column of the array into dummies and is caught by LVS.
 
-### Ratio on the extracted core
+### Runs on the extracted core
 
-The ratio decks with the drawn core extracted with capacitance only, and bias, threshold and level shifters from their schematics (`make -f tb/extracted.mk extracted`, one core and 72 to 117 minutes a run, doc/results/extracted.txt). They miss, because the charge and sense lines of the drawn core add about 70 fF to each oscillator's ramp node (doc/design_notes.rst, Charge and sense lines add to the ramp node on the drawn core), and stand in signoff/pending under extracted_core.
+The converter decks with the drawn core extracted with capacitance only, and bias, threshold and level shifters from their schematics (`make -f tb/extracted.mk extracted`, doc/results/extracted.txt). One run takes 9 to 29 minutes for a ratio deck and 54 minutes or more for a convert deck on one core, and the trim bench's 30 samples took 66 minutes on four, all beside other runs; the supply deck did not end (below); the sign-off's alswap configuration therefore keeps the schematic core, and these figures stand in signoff/pending under extracted_core. `signoff sim --corner` judges every row of a bench at the corner it is given, so the results file also prints convert_tt at ss_cold and ff_hot, where its limit does not apply.
+
+The ratio rows miss, because each oscillator's ramp node carries 56 to 59 fF of wiring and devices against 11.9 fF on the schematic (doc/design_notes.rst, Charge and sense lines add to the ramp node on the drawn core). The same cause takes the conversion at ff_hot to -1.96 counts, 0.04 counts inside convert_corners.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -2.58% | -2.91% | -3.36% |
-| ratio_2p (project row) | ±2.0% | +0.48% | +0.95% | -0.38% |
-| ratio_30p (project row) | ±2.0% | -4.76% | -5.07% | -5.21% |
-| node_capacitance (project row) | 12 fF | 81.3 fF | 79.7 fF | 84.8 fF |
-| A's period on Cref at code 16 | | 50.5 µs | 52.4 µs | 45.4 µs |
+| convert_tt, convert_corners: code minus 16 Cx/Cref (code) | ±1.5 counts (tt), ±2 | -0.46 (37) | -1.65 (32) | -1.96 (40) |
+| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -2.15% | -2.57% | -2.57% |
+| ratio_2p (project row) | ±2.0% | +0.37% | +0.79% | -0.28% |
+| ratio_30p (project row) | ±2.0% | -3.75% | -4.26% | -4.08% |
+| node_capacitance (project row) | 12 fF | 56.2 fF | 56.2 fF | 59.3 fF |
+| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 in range, -0.288% to +0.295%, sigma 1.83% | |
+| bias_startup | 200 µs | 105.4 µs | 119.3 µs | 78.5 µs |
+| supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | no figure: the deck was stopped after 114 minutes, 54 of them in the net probe at 1.8 V, the third of its four transients | | |
+| power at 1.8 V, 10 pF | 12 µW | 6.12 µW | | |
+| A's period on Cref at code 16 (ratio deck) | | 50.2 µs | 52.1 µs | 45.0 µs |
 
 ## Building and testing
 
@@ -136,7 +143,7 @@ It netlists the schematics with xschem, draws the core in Magic, compiles the co
 | `make plots` | the datasheet's plots from doc/results and the sign-off values of signoff/alswap.toml, by doc/plots.py |
 | `make schematic-picture` | doc/cdc_osc.png from the oscillator's schematic, through xschem's SVG export and rsvg-convert |
 | `make -f tb/calibrate.mk calibrate-tt` | one power-up calibration on transistors at tt with the controller in co-simulation (86 minutes on one core), recorded in doc/results/calibration_tt.txt |
-| `make -f tb/extracted.mk extracted` | the ratio decks on the drawn core extracted with capacitance only (benches/extracted.toml), one core and an hour or more a run, recorded in doc/results/extracted.txt |
+| `make -f tb/extracted.mk extracted` | the ratio, convert and startup decks at every corner, power and supply at tt and the 30-seed trim bench at ss_cold on the drawn core extracted with capacitance only (benches/extracted.toml), recorded in doc/results/extracted.txt |
 
 `.ci/run` installs matplotlib with pip for the plots and their tests. The project needs these tools, which it does not install: `signoff`, ngspice 45 with its XSPICE code models and the Icarus co-simulation library, xschem, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, the SKY130 kit in `$PDK_ROOT`, and rsvg-convert for `make schematic-picture`.
 
