@@ -130,8 +130,8 @@ module cdc_ctrl (
   wire in_calibration = (state == POWER_UP) || (state == CAL_SETTLE) || cal_wait
                         || (state == CAL_DECIDE);
 
-  // trim_in is taken only while no conversion runs, so a window keeps one code
-  wire trim_taken = trim_load && (((state == IDLE) && !convert_pending) || in_calibration);
+  // trim_in is taken only while no conversion runs, and never in the clock of a time-out
+  wire trim_taken = trim_load && !timeout && (((state == IDLE) && !convert_pending) || in_calibration);
   wire trim_ok = trim_valid || trim_taken;
   wire recal_wanted = (recal || recal_pending) && !trim_taken;
 

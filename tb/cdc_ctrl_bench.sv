@@ -631,6 +631,51 @@ module cdc_ctrl_bench;
     stuck(stop_gate ? gate_b : !gate_b, enabled + 9 * CLOCK_PS, 1'b1, name);
   endtask
 
+  // a trim_load in the clock where the watchdog expires, with cal_each set and the conversion
+  // waiting on the calibration; the time-out must win and leave the controller idle
+  task automatic timeout_with_trim_load(input string name);
+    bit got;
+    bit seen_timeout;
+    bit finished;
+    logic [5:0] seen;
+    cx_over_cref = 2.0;
+    @(negedge clk);
+    cal_each = 1'b1;
+    chop = 1'b0;
+    pulse_start(20);
+    wait_route(ROUTE_A_CREF, 10, got);
+    check(got, {name, ": start did not calibrate"});
+    @(negedge clk);
+    stop_a = 1'b1;
+    seen_timeout = 1'b0;
+    repeat (2 * WATCH_CYCLES) begin
+      @(negedge clk);
+      if (dut.timeout) begin
+        seen_timeout = 1'b1;
+        break;
+      end
+    end
+    check(seen_timeout, {name, ": no time-out"});
+    trim_load = 1'b1;
+    trim_in = 5'd9;
+    @(posedge clk);
+    #1;
+    check(err && !busy && route == ROUTE_OFF, {name, ": the time-out did not end the calibration"});
+    @(negedge clk);
+    trim_load = 1'b0;
+    cal_each = 1'b0;
+    stop_a = 1'b0;
+    cycles(20);
+    #1;
+    check(!busy && route == ROUTE_OFF, {name, ": busy high while idle"});
+    pulse_start(20);
+    first_route(10, seen);
+    check(seen == ROUTE_A_CREF, {name, ": the load was taken, so the next start did not calibrate"});
+    wait_not_busy(CALIBRATION_BOUND, finished);
+    check(finished, {name, ": conversion after the time-out did not finish"});
+    finish_read(20, 1'b0, {name, ", conversion after the time-out"});
+  endtask
+
   // an oscillator that stops for a while inside a window and then resumes
   task automatic dip(input bit chopped_read, input bit dip_a, input bit dip_b, input int length,
                      input string name);
@@ -898,6 +943,9 @@ module cdc_ctrl_bench;
     stuck_in_read(1'b1, 1'b1, 1, "a stopped before the window opens, second half");
     stuck_in_read(1'b1, 1'b1, 2, "a stopped in the window, second half");
     stuck_in_read(1'b1, 1'b0, 2, "b stopped in the window, second half");
+
+    // time-out and trim_load in one clock
+    timeout_with_trim_load("time-out with trim_load in the same clock");
 
     $display("failures = %0d", failures);
     $finish;
