@@ -1,4 +1,4 @@
-"""The model's Tx/Tref at 5 pF and code 16 against the ratio deck's, at one corner."""
+"""The model's Tx/Tref at 2, 5 and 30 pF and code 16 against the ratio decks', at one corner."""
 
 import importlib.util
 import os
@@ -15,12 +15,13 @@ found = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" /
 bench = importlib.util.module_from_spec(found)
 found.loader.exec_module(bench)
 
-SENSOR = 5e-12
+# sensor, deck and the prefix of its printed figures; 5 pF keeps the plain names of model_agreement
+DECKS = ((5e-12, "ratio", "ratio"), (2e-12, "ratio_2p", "ratio_2p"), (30e-12, "ratio_30p", "ratio_30p"))
 
 
-def ratio_deck(header, netlist):
-    """benches/ratio.sp with the corner's header and netlist in place of its own includes."""
-    lines = (ROOT / "benches" / "ratio.sp").read_text().split("\n")
+def ratio_deck(header, netlist, name="ratio"):
+    """A ratio deck of benches/ with the corner's header and netlist in place of its own includes."""
+    lines = (ROOT / "benches" / f"{name}.sp").read_text().split("\n")
     kept = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:
         if re.match(r"(?i)^\.include\s+build/netlist/", line):
@@ -39,10 +40,10 @@ def transistor_ratio(log):
     return tx / tref
 
 
-def model_ratio(measured):
+def model_ratio(measured, sensor=5e-12):
     a, b = fit.oscillators(measured)
     vdd, nets = measured["vdd"], measured["nets"]
-    return b.period(SENSOR + nets["cx_extra"], vdd, 16) / a.period(nets["cref"], vdd)
+    return b.period(sensor + nets["cx_extra"], vdd, 16) / a.period(nets["cref"], vdd)
 
 
 def difference_pct(model, transistors):
@@ -54,13 +55,17 @@ def main():
     vdd, vaon = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VAON"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     measured = bench.parameters(folder, header, netlist, vdd, vaon)
-    transistors = transistor_ratio(bench.run(folder, "ratio", ratio_deck(header, netlist)))
-    model = model_ratio(measured)
-    print("agree: the transistor ratio is from the schematic core, because the extracted core is too slow "
-          "for the ratio deck", file=sys.stderr)
-    print(f"ratio_model = {model:.6g}")
-    print(f"ratio_transistors = {transistors:.6g}")
-    print(f"ratio_diff_pct = {difference_pct(model, transistors):.6g}")
+    found = {}
+    for sensor, name, prefix in DECKS:
+        transistors = transistor_ratio(bench.run(folder, name, ratio_deck(header, netlist, name)))
+        model = model_ratio(measured, sensor)
+        found[f"{prefix}_model"] = model
+        found[f"{prefix}_transistors"] = transistors
+        found[f"{prefix}_diff_pct"] = difference_pct(model, transistors)
+    print("agree: the transistor ratios are from the schematic core, because the extracted core is too slow "
+          "for the ratio decks", file=sys.stderr)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":

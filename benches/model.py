@@ -75,17 +75,22 @@ def plan(vdd, period=None):
         scale = (sensor or 2e-12) / 2e-12 * max(1.0, supply / vdd)
         return 2.6 * period * scale
 
+    # A on Cref again, so that both oscillators are timed in one run: vth settles a few
+    # millivolts apart in the scout and main runs
+    found.hold(GAP)
+    found.run(length(None), {"en_a": 1, "s_acref": 1, "code": 16}, [("aref", "a", "cref", None, 16)])
+
     for sensor in (2e-12, 5e-12, 30e-12):
         found.hold(GAP, sensor=SENSOR_STEPS[sensor])
         found.run(length(sensor), {"en_b": 1, "s_bcx": 1, "code": 16},
                   [(f"b{round(sensor * 1e12)}", "b", "cx", sensor, 16)], sensor=SENSOR_STEPS[sensor])
 
-    # A on 30 pF while B steps through its codes on Cref, each from a held reset
+    # A on 30 pF while B steps through code 0 and each bit alone on Cref, each from a held reset
     found.hold(GAP, sensor=SENSOR_STEPS[30e-12])
     total = length(30e-12)
     begin = found.time
     found.windows.append(("a30", "a", "cx", 30e-12, 16, vdd, begin, begin + total, True))
-    for code in (16, 0, 31):
+    for code in (16, 0, 1, 2, 4, 8):
         found.segments.append((found.time, vdd, {"en_a": 1, "s_acx": 1, "s_bcref": 1, "code": code,
                                                  "sw3": 1, "sw25": 1}))
         found.time += GAP / 2
@@ -155,7 +160,8 @@ KICKS = {"a": "a30", "b": "c16"}
 
 
 def deck(header, netlist, vdd, vaon, period=None):
-    """The scout run (no period given) probes the nets and times A on Cref; the main run times the rest."""
+    """The scout run (no period given) probes the nets and times A on Cref, which sizes the main
+    run's windows; the main run times every point that the model takes."""
     steps = plan(vdd, period)
     probe = period is None
     lines = [
@@ -215,7 +221,7 @@ def deck(header, netlist, vdd, vaon, period=None):
                          f"from={PROBE_READ[0]:.9g} to={PROBE_READ[1]:.9g}")
         lines.append(f"meas tran probe_vth find v(xdut.vth) at={PROBE_READ[1]:.9g}")
 
-    # periods, ramps and the level each ramp reaches before its reset
+    # periods, ramps and the level each ramp reaches at its reset
     for name, oscillator, net, _, _, supply, begin, _, full in steps.windows:
         half = supply / 2
         node = "xdut.xcore.cref" if net == "cref" else "cx"
@@ -342,7 +348,7 @@ def points_of(log, steps):
             "oscillator": oscillator, "net": net, "sensor": sensor, "code": code, "vdd": supply,
             "period": found["e2"] - found["e1"] if full else None,
             "slope": 0.6 * found["vth"] / (found["high"] - found["low"]),
-            "vth": found["vthpeak"], "trip": found["peak"],
+            "vth": found["vthpeak"], "peak": found["peak"],
         })
         if supply == steps.vdd and (oscillator, net, sensor) in (("a", "cref", None), ("b", "cx", 30e-12)):
             leakage[oscillator] = found["leak0"] + found["leak1"]
@@ -362,6 +368,7 @@ def kicks_of(log):
 
 
 def noise_of(log, folder):
+    """Comparator input noise and the current noise spectrum; a missing or garbled output fails."""
     values, failed = values_of(log), failed_measures(log)
     gain, output = require(values, ["gain", "onoise_total"], failed)
     if gain <= 1:
@@ -374,17 +381,38 @@ def noise_of(log, folder):
         fields = row.split()
         if not fields:
             continue
-        if len(fields) != 2:
-            raise BenchError(f"current noise spectrum: unparsed line {row!r}")
-        frequency.append(float(fields[0]))
-        density.append(float(fields[1]))
+        try:
+            if len(fields) != 2:
+                raise ValueError
+            frequency.append(float(fields[0]))
+            density.append(float(fields[1]))
+        except ValueError:
+            raise BenchError(f"current noise spectrum: unparsed line {row!r}") from None
     if len(frequency) < 10 or any(value < 0 or math.isnan(value) for value in density):
         raise BenchError("current noise spectrum is short or garbled")
+    if any(high <= low for low, high in zip(frequency, frequency[1:])):
+        raise BenchError("current noise spectrum: frequencies out of order")
     return {"comparator_rms": output / gain, "frequency": frequency, "current_density": density}
 
 
+def scout_period(scout_log, vdd):
+    """A's period on Cref in the scout run, which sizes the main run's windows."""
+    points, _ = points_of(scout_log, plan(vdd))
+    return points[0]["period"]
+
+
+def measurements(scout_log, main_log, noise, vdd):
+    """Everything the model takes, from the logs of the scout and main runs and the noise run."""
+    nets = nets_of(scout_log, vdd)
+    points, leakage = points_of(main_log, plan(vdd, scout_period(scout_log, vdd)))
+    if set(leakage) != {"a", "b"}:
+        raise BenchError("no leakage reading for both nets")
+    return {"vdd": vdd, "nets": nets, "points": points, "leakage": leakage, "kick": kicks_of(main_log),
+            "noise": noise}
+
+
 def parameters(folder, header, netlist, vdd, vaon):
-    """Measurements with the jitter estimate, as the model takes them."""
+    """Block runs at the corner and sample: noise, scout and main."""
     header_noise = folder / "header_noise.spice"
     text = Path(header).read_text()
     # KLU breaks .noise, so the noise deck's copy of the header leaves it out
@@ -392,22 +420,9 @@ def parameters(folder, header, netlist, vdd, vaon):
     noise = noise_of(run(folder, "noise", noise_deck(header_noise, netlist, vdd)), folder)
 
     scout_log = run(folder, "scout", deck(header, netlist, vdd, vaon))
-    nets = nets_of(scout_log, vdd)
-    scout_points, scout_leakage = points_of(scout_log, plan(vdd))
-    period = scout_points[0]["period"]
+    period = scout_period(scout_log, vdd)
     main_log = run(folder, "model", deck(header, netlist, vdd, vaon, period))
-    main_points, main_leakage = points_of(main_log, plan(vdd, period))
-    leakage = {**main_leakage, **scout_leakage}
-    if set(leakage) != {"a", "b"}:
-        raise BenchError("no leakage reading for both nets")
-    measured = {"vdd": vdd, "nets": nets, "points": scout_points + main_points, "leakage": leakage,
-                "kick": kicks_of(main_log), "jitter": {"a": 0.0, "b": 0.0}}
-    for oscillator in fit.oscillators(measured):
-        load = nets["cref"] + oscillator.node_capacitance
-        own = oscillator.period(nets["cref"], vdd, 16)
-        measured["jitter"][oscillator.name] = fit.ramp_jitter(noise, oscillator.current, load, own)
-    measured["noise"] = {"comparator_rms": noise["comparator_rms"]}
-    return measured
+    return measurements(scout_log, main_log, noise, vdd)
 
 
 def figures(measured, seed=1):
@@ -430,20 +445,26 @@ def figures(measured, seed=1):
         found[key] = spectrum[key]
     found["period_5p_check_pct"] = fit.check_5p_pct(b, measured)
 
+    # parameters, and the rest of the period and the jitter on Cref and on 30 pF
+    sensor = 30e-12 + extra
     for oscillator in (a, b):
         tag = oscillator.name
+        code = 16 if tag == "b" else None
         found[f"current_{tag}_na"] = oscillator.current * 1e9
         found[f"cd_{tag}_ff"] = oscillator.node_capacitance * 1e15
         found[f"td_{tag}_ns"] = oscillator.delay * 1e9
-        found[f"td_{tag}_stretch_ns"] = oscillator.delay_stretch * 1e9
+        found[f"tr_{tag}_ns"] = oscillator.rest_time(cref, vdd, code) * 1e9
+        found[f"tr_{tag}_30p_ns"] = oscillator.rest_time(sensor, vdd, code) * 1e9
         found[f"vos_{tag}_mv"] = oscillator.supplies[0].offset * 1e3
         found[f"leak_{tag}_pa"] = oscillator.leakage * 1e12
-        found[f"jitter_{tag}_ns"] = oscillator.jitter * 1e9
+        found[f"jitter_{tag}_ns"] = oscillator.jitter(cref, vdd, code) * 1e9
+        found[f"jitter_{tag}_30p_ns"] = oscillator.jitter(sensor, vdd, code) * 1e9
         found[f"kick_{tag}_mv"] = oscillator.kick * 1e3
         for supply in oscillator.supplies[1:]:
             found[f"vos_{tag}_{int(round(supply.vdd * 10))}_mv"] = supply.offset * 1e3
-    for code in fit.CODES:
-        found[f"current_b{code}_na"] = b.code_current[code] * 1e9
+    found["comparator_noise_uv"] = a.noise.comparator * 1e6
+    for code in fit.CODES + (31,):
+        found[f"current_b{code}_na"] = b.charge_current(code) * 1e9
     found["cref_net_pf"] = cref * 1e12
     found["cx_extra_ff"] = extra * 1e15
     return found

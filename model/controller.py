@@ -48,22 +48,21 @@ class Edges:
         self.time = start
 
     def next(self):
-        capacitance = self.capacitance(self.time)
-        period = self.oscillator.period(capacitance, self.conditions.vdd(self.time), self.code)
-        self.time += period + self.oscillator.jitter * self.rng.gauss(0.0, 1.0)
+        ramp = self.oscillator.ramp(self.capacitance(self.time), self.conditions.vdd(self.time), self.code)
+        self.time += ramp.period + self.oscillator.ramp_jitter(ramp) * self.rng.gauss(0.0, 1.0)
         return self.time
 
     def pull(self, time, kick):
         """The other oscillator's reset at this time lowers the shared vth by kick.
 
-        A ramp whose crossing of vth lies less than kick/slope later crosses the lowered
-        threshold at once, so its pending edge moves to this time plus its trip delay.
-        Pulling only ever brings an edge earlier.
+        A ramp whose trip lies less than kick/slope later crosses the lowered threshold at
+        once, so its pending edge moves to this time plus its trip delay. Pulling only ever
+        brings an edge earlier.
         """
         if kick <= 0:
             return
         capacitance, vdd = self.capacitance(time), self.conditions.vdd(time)
-        delay = self.oscillator.trip_delay(capacitance, vdd, self.code)
+        delay = self.oscillator.delay
         crossing = self.time - delay
         if time <= crossing < time + kick / self.oscillator.slope(capacitance, vdd, self.code):
             self.time = time + delay

@@ -1,11 +1,9 @@
 """Oscillator parameters from the block measurements of benches/model.py."""
 
-import math
-
-from .oscillator import Oscillator, Supply
+from .oscillator import BITS, Noise, Oscillator, Supply, ramp_jitter  # noqa: F401
 
 CHECK_SENSOR = 5e-12
-CODES = (0, 16, 31)
+CODES = (0,) + BITS
 
 
 class FitError(Exception):
@@ -38,6 +36,13 @@ def pick(points, **wanted):
     return found[0]
 
 
+def noise_of(measured):
+    noise = measured.get("noise")
+    if not noise:
+        return Noise(0.0, [], [])
+    return Noise(noise["comparator_rms"], noise["frequency"], noise["current_density"])
+
+
 def oscillator(name, measured):
     """One oscillator's equation parameters at the corner's supply, then at the other supplies."""
     nets, vdd = measured["nets"], measured["vdd"]
@@ -48,19 +53,25 @@ def oscillator(name, measured):
     if len(fitted) < 2 or max(point["sensor"] or 0 for point in fitted) < 10e-12:
         raise FitError(f"oscillator {name}: no period on a large sensor to fit Cd and td")
 
+    # ramp time per volt against the net: (C + Cd)/I
     inverse, intercept = line([capacitance(point, nets) for point in fitted], [1 / point["slope"] for point in fitted])
     if inverse <= 0:
         raise FitError(f"oscillator {name}: ramp time does not grow with capacitance")
     current = 1 / inverse
     node = intercept * current
-    vth = reference["vth"]
-    offset = reference["trip"] - reference["vth"]
 
-    delays = [
-        point["period"] - (capacitance(point, nets) + node) * (vth + offset) / current for point in fitted
-    ]
+    # the ramp goes on rising for td after its trip, so its peak over vth is Vos + k·td
+    delay, offset = line([point["slope"] for point in fitted], [point["peak"] - point["vth"] for point in fitted])
+    if delay <= 0:
+        raise FitError(f"oscillator {name}: the ramp's peak does not grow with its slope, so no trip delay")
+    vth = reference["vth"]
+
+    # what the ramp to the trip and the trip delay leave of the period
     stretches = [reference["slope"] / point["slope"] - 1 for point in fitted]
-    stretch, delay = line(stretches, delays)
+    rests = [
+        point["period"] - delay - (capacitance(point, nets) + node) * (vth + offset) / current for point in fitted
+    ]
+    rest_stretch, rest = line(stretches, rests)
 
     leakage = measured["leakage"][name]
     result = Oscillator(
@@ -68,11 +79,12 @@ def oscillator(name, measured):
         current=current + leakage,
         node_capacitance=node,
         delay=delay,
-        delay_stretch=stretch,
+        rest=rest,
+        rest_stretch=rest_stretch,
         reference_slope=reference["slope"],
         leakage=leakage,
-        jitter=measured["jitter"][name],
         supplies=[Supply(vdd, vth, offset, 1.0, 0.0)],
+        noise=noise_of(measured),
         kick=measured["kick"][name],
     )
     if name == "b":
@@ -81,16 +93,19 @@ def oscillator(name, measured):
             for code in CODES
         }
 
+    # other supplies: threshold, offset and current, with td as at the corner's supply, and the
+    # shift of the rest
     for point in points:
         if point["vdd"] == vdd:
             continue
         load = capacitance(point, nets) + node
         scale = (point["slope"] * load + leakage) / result.charge_current(point.get("code"))
-        supply = Supply(point["vdd"], point["vth"], point["trip"] - point["vth"], scale, 0.0)
+        supply_offset = point["peak"] - point["vth"] - point["slope"] * delay
+        supply = Supply(point["vdd"], point["vth"], supply_offset, scale, 0.0)
         result.supplies.append(supply)
         if point["period"] is not None:
-            predicted = result.period(capacitance(point, nets), point["vdd"], point.get("code"))
-            supply.delay_shift = point["period"] - predicted
+            net, code = capacitance(point, nets), point.get("code")
+            supply.rest_shift = point["period"] - result.period(net, point["vdd"], code)
     return result
 
 
@@ -104,23 +119,3 @@ def check_5p_pct(b, measured):
     point = pick(measured["points"], oscillator="b", net="cx", sensor=CHECK_SENSOR, vdd=measured["vdd"])
     predicted = b.period(CHECK_SENSOR + nets["cx_extra"], measured["vdd"], 16)
     return 100 * (predicted / point["period"] - 1)
-
-
-def ramp_jitter(noise, current, capacitance, period):
-    """Period jitter from the comparator's input noise over the ramp slope and the mirror's charge noise.
-
-    The charge noise integrates the mirror's current noise density through the window of one
-    period, |sin(pi f T)/(pi f)|^2; the comparator term is its output noise over its low-frequency gain.
-    """
-    slope = current / capacitance
-    comparator = noise["comparator_rms"] / slope
-    charge = 0.0
-    frequencies, densities = noise["frequency"], noise["current_density"]
-    for index in range(1, len(frequencies)):
-        low, high = frequencies[index - 1], frequencies[index]
-        middle = math.sqrt(low * high)
-        window = (math.sin(math.pi * middle * period) / (math.pi * middle)) ** 2
-        density = (densities[index - 1] ** 2 + densities[index] ** 2) / 2
-        charge += density * window * (high - low)
-    mirror = math.sqrt(charge) / current
-    return math.sqrt(comparator**2 + mirror**2)

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import controller, fit, reads, spectrum  # noqa: E402
-from model.oscillator import Oscillator, Supply, trim_current  # noqa: E402
+from model.oscillator import Noise, Oscillator, Supply, ramp_jitter, trim_current  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
@@ -21,15 +21,20 @@ def load_bench(name):
     return module
 
 
-def ideal(name, current, offset=0.0, node=0.0, delay=0.0, vdd=0.9, code_current=None):
+def ideal(name, current, offset=0.0, node=0.0, delay=0.0, vdd=0.9, code_current=None, noise=None):
     """An oscillator with a flat delay and one supply at vdd/3."""
     supplies = [Supply(vdd, vdd / 3, offset, 1.0, 0.0)]
-    return Oscillator(name, current, node, delay, 0.0, 1.0, 0.0, 0.0, supplies, code_current or {})
+    return Oscillator(name, current, node, delay, 0.0, 0.0, 1.0, 0.0, supplies, code_current or {},
+                      noise or Noise(0.0, [], []))
 
 
 def units(per_unit, base=144, mismatch=1.0):
-    """B's currents at codes 0, 16 and 31 with one unit of per_unit amperes."""
+    """B's currents at code 0 and each bit alone with one unit of per_unit amperes."""
     return {code: (base + code) * per_unit * mismatch for code in fit.CODES}
+
+
+def comparator_noise(volts):
+    return Noise(volts, [], [])
 
 
 class Period(unittest.TestCase):
@@ -43,9 +48,9 @@ class Period(unittest.TestCase):
         oscillator.leakage = 1e-9
         self.assertAlmostEqual(oscillator.period(2e-12, 0.9) * 1e6, 2e-12 * 0.3 / 19e-9 * 1e6, places=6)
 
-    def test_delay_grows_with_ramp_time(self):
+    def test_rest_grows_with_ramp_time(self):
         oscillator = ideal("a", 20e-9, delay=100e-9)
-        oscillator.delay_stretch = 10e-9
+        oscillator.rest_stretch = 10e-9
         oscillator.reference_slope = 20e-9 / 2e-12
         # 30 pF ramps 15 times slower: 100 ns + 10 ns x 14
         expected = 30e-12 * 0.3 / 20e-9 + 100e-9 + 140e-9
@@ -61,15 +66,23 @@ class Period(unittest.TestCase):
         self.assertEqual(oscillator.at_supply(2.0).vdd, 1.8)
         self.assertEqual(oscillator.at_supply(0.5).vdd, 0.9)
 
-    def test_trim_steps(self):
-        currents = {0: 144.0, 16: 160.0, 31: 190.0}
-        self.assertEqual(trim_current(currents, 16), 160.0)
-        self.assertEqual(trim_current(currents, 1), 145.0)
-        self.assertEqual(trim_current(currents, 8), 152.0)
-        self.assertEqual(trim_current(currents, 17), 162.0)
-        self.assertEqual(trim_current(currents, 31), 190.0)
+    def test_trim_from_bit_weights(self):
+        # code 0 and each bit alone, with bit 2 and bit 16 off their binary weights
+        currents = {0: 144.0, 1: 145.0, 2: 146.0, 4: 148.5, 8: 152.0, 16: 159.0}
+        self.assertEqual(trim_current(currents, 0), 144.0)
+        self.assertEqual(trim_current(currents, 16), 159.0)
+        self.assertEqual(trim_current(currents, 5), 144.0 + 1.0 + 4.5)
+        self.assertEqual(trim_current(currents, 15), 144.0 + 1.0 + 2.0 + 4.5 + 8.0)
+        self.assertEqual(trim_current(currents, 17), 160.0)
+        self.assertEqual(trim_current(currents, 31), 144.0 + 1.0 + 2.0 + 4.5 + 8.0 + 15.0)
         with self.assertRaises(ValueError):
             trim_current(currents, 32)
+
+    def test_thermometer_array_reads_as_bits(self):
+        # one unit a step gives bit weights of 1, 2, 4, 8 and 16 units, so every code is exact
+        currents = units(1.0)
+        for code in range(32):
+            self.assertAlmostEqual(trim_current(currents, code), 144.0 + code, places=12)
 
 
 class Synchroniser(unittest.TestCase):
@@ -248,12 +261,21 @@ class Fit(unittest.TestCase):
         return json.loads((CASES / "model_measured.json").read_text())
 
     def test_fit_recovers_the_case(self):
-        # the case was written from I = 20 nA, Cd = 10 fF, vth + Vos = 0.303 V, td = 150 ns
+        # the case was written from I = 20 nA, Cd = 10 fF, vth + Vos = 0.303 V, td = 150 ns, tr = 100 ns
         a, b = fit.oscillators(self.measured())
         self.assertAlmostEqual(a.current * 1e9, 20.0, places=3)
         self.assertAlmostEqual(a.node_capacitance * 1e15, 10.0, places=2)
+        self.assertAlmostEqual(a.supplies[0].offset * 1e3, 3.0, places=4)
         self.assertAlmostEqual(a.delay * 1e9, 150.0, places=1)
-        self.assertAlmostEqual(b.code_current[31] / b.code_current[0], 175 / 144, places=4)
+        self.assertAlmostEqual(a.rest * 1e9, 100.0, places=1)
+        self.assertAlmostEqual(b.charge_current(31) / b.charge_current(0), 175 / 144, places=4)
+
+    def test_peak_that_does_not_grow_with_the_slope_fails(self):
+        measured = self.measured()
+        for point in measured["points"]:
+            point["peak"] = point["vth"] + 3e-3
+        with self.assertRaises(fit.FitError):
+            fit.oscillators(measured)
 
     def test_missing_point_fails(self):
         measured = self.measured()
@@ -269,22 +291,131 @@ class Fit(unittest.TestCase):
             fit.oscillators(measured)
 
 
+class Ramp(unittest.TestCase):
+    """Logs of straight ramps with a known trip offset and delay, read and fitted as the bench does."""
+
+    bench = load_bench("model")
+    quiet = {"comparator_rms": 0.0, "frequency": [], "current_density": []}
+
+    def logs(self, case):
+        return [(CASES / f"model_ramp_{case}_{run}.log").read_text() for run in ("scout", "main")]
+
+    def fitted(self, case):
+        scout, main = self.logs(case)
+        return fit.oscillators(self.bench.measurements(scout, main, self.quiet, 0.9))
+
+    def check(self, oscillator, offset, delay):
+        self.assertAlmostEqual(oscillator.supplies[0].offset * 1e3, offset * 1e3, places=4)
+        self.assertAlmostEqual(oscillator.delay * 1e9, delay * 1e9, places=2)
+        self.assertAlmostEqual(oscillator.rest * 1e9, 100.0, places=2)
+        self.assertAlmostEqual(oscillator.node_capacitance * 1e15, 10.0, places=3)
+        # the peak on Cref holds the rise during the delay, which the offset must not
+        overshoot = oscillator.reference_slope * delay
+        self.assertGreater(overshoot, 0.9e-3)
+        self.assertAlmostEqual(oscillator.supplies[-1].offset * 1e3, offset * 1e3, places=3)
+
+    def test_offset_larger_in_a(self):
+        # A: 3 mV and 150 ns, B: 0.5 mV and 600 ns
+        a, b = self.fitted("offset_first")
+        self.check(a, 3e-3, 150e-9)
+        self.check(b, 0.5e-3, 600e-9)
+
+    def test_offset_larger_in_b(self):
+        a, b = self.fitted("delay_first")
+        self.check(a, 0.5e-3, 600e-9)
+        self.check(b, 3e-3, 150e-9)
+
+    def test_periods_come_back(self):
+        # (30.03 pF + 10 fF) x 0.3005 V / 20 nA + 600 ns + 100 ns on B, offset_first
+        a, b = self.fitted("offset_first")
+        expected = 30.04e-12 * 0.3005 / 20e-9 + 600e-9 + 100e-9
+        self.assertAlmostEqual(b.period(30.03e-12, 0.9, 16) / expected, 1.0, places=7)
+        expected = 2.11e-12 * 0.303 / 20e-9 + 150e-9 + 100e-9
+        self.assertAlmostEqual(a.period(2.1e-12, 0.9) / expected, 1.0, places=7)
+
+    def test_pull_follows_the_trip(self):
+        # B on 30 pF rises 0.666 mV a microsecond, so a 1 mV kick reaches 1.5 us ahead of its
+        # trip, which lies 600 ns before its edge
+        _, b = self.fitted("offset_first")
+        conditions = controller.Conditions.fixed(0.9, 30.03e-12, 2.1e-12)
+        edges = controller.Edges(b, lambda time: 30.03e-12, conditions, 0.0, 16, None)
+        edges.time = 500e-6
+        edges.pull(500e-6 - 600e-9 - 1.0e-6, 1e-3)
+        self.assertAlmostEqual(edges.time, 500e-6 - 1.0e-6, places=12)
+        edges.time = 500e-6
+        edges.pull(500e-6 - 600e-9 - 2.0e-6, 1e-3)
+        self.assertEqual(edges.time, 500e-6)
+        edges.pull(500e-6 - 500e-9, 1e-3)
+        self.assertEqual(edges.time, 500e-6)
+
+    def test_missing_peak_fails(self):
+        scout, main = self.logs("offset_first")
+        main = "\n".join(line for line in main.split("\n") if not line.startswith("c16_peak"))
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.measurements(scout, main, self.quiet, 0.9)
+
+    def test_missing_reference_of_a_fails(self):
+        scout, main = self.logs("offset_first")
+        main = "\n".join(line for line in main.split("\n") if not line.startswith("aref_e2"))
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.measurements(scout, main, self.quiet, 0.9)
+
+    def test_garbled_slope_fails(self):
+        scout, main = self.logs("delay_first")
+        line = next(line for line in main.split("\n") if line.startswith("b30_high"))
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.measurements(scout, main.replace(line, "b30_high = 2.1.3e-03"), self.quiet, 0.9)
+
+
 class Jitter(unittest.TestCase):
     def flat(self, density, comparator=0.0):
         frequency = [10 ** (index / 200) for index in range(0, 1801)]
-        return {"comparator_rms": comparator, "frequency": frequency, "current_density": [density] * len(frequency)}
+        return Noise(comparator, frequency, [density] * len(frequency))
 
     def test_white_current_noise(self):
         # one period integrates white noise S into a charge variance S T / 2
         density, period, current = 1e-14, 50e-6, 20e-9
         expected = math.sqrt(density**2 * period / 2) / current
-        found = fit.ramp_jitter(self.flat(density), current, 2e-12, period)
+        found = ramp_jitter(self.flat(density), current, 2e-12, period)
         self.assertAlmostEqual(found / expected, 1.0, delta=0.05)
+
+    def test_white_current_noise_on_a_coarse_spectrum(self):
+        # ten points a decade, as the noise deck writes them
+        density, period, current = 1e-14, 50e-6, 20e-9
+        noise = Noise(0.0, [10 ** (1 + index / 10) for index in range(71)], [density] * 71)
+        expected = math.sqrt(density**2 * period / 2) / current
+        self.assertAlmostEqual(ramp_jitter(noise, current, 2e-12, period) / expected, 1.0, delta=0.05)
 
     def test_comparator_noise_over_slope(self):
         # 0.1 mV over 10 mV/us is 10 ns
-        found = fit.ramp_jitter(self.flat(0.0, comparator=1e-4), 20e-9, 2e-12, 50e-6)
+        found = ramp_jitter(self.flat(0.0, comparator=1e-4), 20e-9, 2e-12, 50e-6)
         self.assertAlmostEqual(found * 1e9, 10.0, places=6)
+
+    def test_jitter_scales_as_one_over_slope(self):
+        # comparator noise alone: 30 pF ramps (30 + 0.01)/(2 + 0.01) times slower than 2 pF
+        oscillator = ideal("b", 20e-9, node=10e-15, noise=comparator_noise(1e-4))
+        ratio = oscillator.jitter(30e-12, 0.9) / oscillator.jitter(2e-12, 0.9)
+        self.assertAlmostEqual(ratio, 30.01 / 2.01, places=9)
+        self.assertAlmostEqual(oscillator.jitter(2e-12, 0.9) * 1e9, 1e-4 / (20e-9 / 2.01e-12) * 1e9, places=9)
+
+    def test_weaker_current_jitters_more(self):
+        oscillator = ideal("b", 0.0, noise=comparator_noise(1e-4), code_current=units(20e-9 / 160))
+        slow, fast = oscillator.jitter(2e-12, 0.9, 0), oscillator.jitter(2e-12, 0.9, 31)
+        self.assertAlmostEqual(slow / fast, 175 / 144, places=9)
+
+    def test_edges_on_30p_carry_their_own_jitter(self):
+        oscillator = ideal("b", 20e-9, noise=comparator_noise(1e-3))
+        conditions = controller.Conditions.fixed(0.9, 30e-12, 2e-12)
+        spreads = []
+        for capacitance in (2e-12, 30e-12):
+            edges = controller.Edges(oscillator, lambda time, value=capacitance: value, conditions, 0.0, None,
+                                     controller.random.Random(3))
+            times = [edges.next() for _ in range(2001)]
+            periods = [later - earlier for earlier, later in zip(times, times[1:])]
+            mean = sum(periods) / len(periods)
+            spreads.append(math.sqrt(sum((period - mean) ** 2 for period in periods) / len(periods)))
+        self.assertAlmostEqual(spreads[1] / oscillator.jitter(30e-12, 0.9), 1.0, delta=0.06)
+        self.assertAlmostEqual(spreads[1] / spreads[0], 15.0, delta=1.0)
 
 
 class Records(unittest.TestCase):
@@ -357,6 +488,19 @@ class BenchLog(unittest.TestCase):
         with self.assertRaises(self.bench.BenchError):
             self.bench.noise_of("gain = 20\nonoise_total = 1e-3\n", CASES / "model_noise_empty")
 
+    def test_garbled_noise_spectrum_fails(self):
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.noise_of("gain = 20\nonoise_total = 1e-3\n", CASES / "model_noise_garbled")
+
+    def test_noise_spectrum_reads(self):
+        noise = self.bench.noise_of("gain = 20\nonoise_total = 1e-3\n", CASES / "model_noise_good")
+        self.assertAlmostEqual(noise["comparator_rms"], 5e-5)
+        self.assertEqual(len(noise["frequency"]), 71)
+
+    def test_missing_noise_gain_fails(self):
+        with self.assertRaises(self.bench.BenchError):
+            self.bench.noise_of("onoise_total = 1e-3\n", CASES / "model_noise_good")
+
 
 class Agree(unittest.TestCase):
     bench = load_bench("agree")
@@ -370,9 +514,23 @@ class Agree(unittest.TestCase):
             self.bench.transistor_ratio("error_pct = -1.2\ntref_us = 45.6\n")
 
     def test_ratio_deck_takes_the_corner_files(self):
-        text = self.bench.ratio_deck("/h/header.spice", "/h/cells.spice")
-        self.assertIn('.include "/h/header.spice"', text)
-        self.assertNotIn(".include build/netlist", text)
+        for name in ("ratio", "ratio_2p", "ratio_30p"):
+            text = self.bench.ratio_deck("/h/header.spice", "/h/cells.spice", name)
+            self.assertIn('.include "/h/header.spice"', text)
+            self.assertNotIn(".include build/netlist", text)
+            self.assertIn("tref_us", text)
+        self.assertIn("csensor cx 0 2p", self.bench.ratio_deck("/h", "/c", "ratio_2p"))
+        self.assertIn("csensor cx 0 30p", self.bench.ratio_deck("/h", "/c", "ratio_30p"))
+
+    def test_decks_match_their_sensors(self):
+        for sensor, name, _ in self.bench.DECKS:
+            self.assertIn(f"csensor cx 0 {round(sensor * 1e12)}p", self.bench.ratio_deck("/h", "/c", name))
+
+    def test_model_ratio_on_the_case(self):
+        measured = json.loads((CASES / "model_measured.json").read_text())
+        for sensor in (2e-12, 5e-12, 30e-12):
+            expected = ((sensor + 30e-15 + 10e-15) * 0.303 / 20e-9 + 250e-9) / (2.11e-12 * 0.303 / 20e-9 + 250e-9)
+            self.assertAlmostEqual(self.bench.model_ratio(measured, sensor) / expected, 1.0, places=6)
 
 
 if __name__ == "__main__":
