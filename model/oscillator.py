@@ -28,7 +28,11 @@ class Ramp(NamedTuple):
 
 @dataclass
 class Noise:
-    """Comparator input noise in V rms and the mirror's current noise density in A/sqrt(Hz)."""
+    """Comparator input noise in V rms and the mirror's current noise density in A/sqrt(Hz).
+
+    Both come from .noise runs at a static bias, because ngspice has no periodic noise analysis,
+    so the jitter built from them is an estimate.
+    """
 
     comparator: float
     frequency: list
