@@ -29,7 +29,7 @@ Ports
      - runs a calibration before every conversion
    * - trim_load, trim_in[4:0]
      - input
-     - takes trim_in as the code in use and ends or skips the search; ignored while a conversion runs
+     - takes trim_in as the code in use and ends or skips the search; ignored while a conversion runs and in the clock of a time-out
    * - recal
      - input
      - runs the calibration again, after a conversion in progress
@@ -124,12 +124,14 @@ The search ends with a final compare of the codes c - 1, c, c + 1 and c + 2 arou
 
 Without repeats a calibration makes 19 measurements of 800 periods in all, so it takes about 19 x 1025 + 810 T clocks, with T the period on Cref. With A's period on Cref at tt on the schematic (45.8 µs) that is about 57 000 clocks, or 57 ms. Each repeat adds two measurements.
 
-trim_load ends a search at once and keeps trim_in as the valid code in use. It is taken only while the controller is idle or calibrating, so a code cannot change inside a conversion. A load asked for during a conversion is ignored and must be repeated after busy falls.
+trim_load ends a search at once and keeps trim_in as the valid code in use. It is taken only while the controller is idle or calibrating, so a code cannot change inside a conversion. A load asked for during a conversion, or in the clock of a time-out (Time-outs), is ignored and must be repeated after busy falls.
 
 Time-outs
 ---------
 
-Every wait for an oscillator edge, the first edge of a measurement and the discarded edge of a read included, is bounded by a 12-bit clock counter. When 4095 clocks pass without the awaited edge, err rises, busy falls, the route is switched off and the code is marked invalid, so the next start calibrates first. Inside a window both oscillators are watched. A supply dip that stops an oscillator for less than 4095 clocks only lengthens the window.
+Every wait for an oscillator edge, the first edge of a measurement and the discarded edge of a read included, is bounded by a 12-bit clock counter. When 4095 clocks pass without the awaited edge, err rises, busy falls, the route is switched off, a waiting conversion is dropped and the code is marked invalid, so the next start calibrates first. Inside a window both oscillators are watched. A supply dip that stops an oscillator for less than 4095 clocks only lengthens the window.
+
+A trim_load in the clock of a time-out is not taken. Otherwise the load, which ends a calibration by setting busy from the waiting conversion's flag, would read that flag before the time-out clears it, and the controller would rest idle with busy high. The logic bench drives both in one clock during a calibration that a conversion with cal_each waits on.
 
 Not built yet
 -------------

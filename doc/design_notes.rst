@@ -375,3 +375,23 @@ Trim sweep table older than the mirrors
 ---------------------------------------
 
 doc/results/trim_sweep.csv was written at fe922aa, before the bias and oscillator mirrors were written as separate units (b054991), and the design note and the datasheet kept quoting it for the present schematics. Nothing reran the sweep when the mirrors changed, because it is a make target outside the sign-off. ``make trim-sweep`` was rerun on the present schematics and the table, this note's figures above and the datasheet's run 5 were replaced. The step sigma from 15 to 16 fell from 0.093 to 0.076 LSB and the residual widened from ±0.25% to −0.31% and +0.28%, still within the ±0.5% of trim_residual.
+
+Model offset taken at the ramp's peak
+-------------------------------------
+
+The error model took each oscillator's trip level as the highest level of its ramp on Cref before the reset. That level holds the rise during the time from the trip to the reset, about k·t\ :sub:`d` or 3 mV on Cref at tt and at ss_cold, against a fifteenth of it on 30 pF. The fit of the fixed time made up for it with a negative stretch, so the fixed time came out near −3 µs on 30 pF, and the pull of one oscillator by the other then put B's trip after its own edge, so B on the sensor was never pulled. The model now fits the peak over vth against the ramp's slope over the points of its period fit, and takes the intercept as the offset and the slope of that line as the trip delay t\ :sub:`d`. t\ :sub:`d` reads 300 to 349 ns at tt and 453 to 486 ns at ss_cold for A and B, and the pull uses it (signoff sim of the model bench at tt and at ss_cold, 2 samples each, schematic). The rest of the period, the reset pulse, the release and the ramp's departure from a straight line, is fitted apart from t\ :sub:`d` against the ramp time, and reads 220 to 330 ns on Cref and 590 to 920 ns on 30 pF in the same runs. With the ratio decks on the schematic at tt the model now agrees within +0.034% at 5 pF, +0.015% at 2 pF and +0.016% at 30 pF (signoff sim of the agree bench at tt).
+
+Trip at the comparator's balance
+--------------------------------
+
+The trip was first taken where the comparator's first-stage output (the drain of MI1) crosses its diode node (the drain of MI2), with the ramp's level there as the offset and the time to the reset as t\ :sub:`d`. At tt sample 1, A's comparator on Cref fired with its output 16 mV below the diode node, so the crossing never came before the reset and the run stopped on a failed measure (own run of the model bench's scout deck). On B the ramp's level at the crossing read 0.33 mV above vth on 2 pF, 1.92 mV below on 5 pF and 3.35 mV below on 30 pF, and the time to the reset 167, 347 and 1044 ns (own run of the main deck at tt sample 1). The first stage lags the ramp by about 0.44 µs, and the detector after it trips near 0.8 mV of input above the balance, so that crossing is no trip level either. The trip is therefore taken from the peaks against the slope (Model offset taken at the ramp's peak), which needs no inner net of the oscillator.
+
+Threshold apart in the model's two runs
+---------------------------------------
+
+The model bench runs a scout deck, which probes the nets and times A on Cref, and a main deck that times the rest. At tt sample 1, vth settled at 400.9 mV through the scout run and at 403.3 mV through the main run, and read 404.3 mV against 406.5 mV at 370 µs already, before the scout's probe, although both decks start from the same supply ramp on the same netlist (own runs of both decks with vth written out). The model took A's reference period from the scout run and every period of B from the main run, so A and B met at two levels of vth. A is now timed on Cref in the main run as well, and every point of the fit comes from that run, where vth reads 400.9 mV. Why one netlist settles at two levels of vth in two decks was not found.
+
+Time-out and trim load in one clock
+-----------------------------------
+
+In the controller's clocked process the trim load is written after the time-out. With cal_each set and a conversion waiting on its calibration, a time-out at the clock where trim_load rose cleared busy and the waiting flag, and the trim load then set busy again from the flag's value before that clock, so the controller rested idle with busy high. The trim load is now refused in the clock of a time-out. The logic bench drives both in one clock, and on the former controller it reports three failures (own Verilator run of the bench), on the present one none (make logic).

@@ -1,7 +1,7 @@
 Error model
 ===========
 
-The error model (``model/``) predicts the converter's counts from parameters measured on the oscillator blocks at one corner and mismatch sample. It runs the controller's calibration and reads clock by clock, so the calibrated code, the quantisation and the watchdog behave as in ``cdc_ctrl``. The command bench ``model`` (``benches/model.py``) simulates the blocks, fits the parameters and prints the model's figures. The bench ``agree`` (``benches/agree.py``) compares the model with the transistors on Tx/Tref at 5 pF.
+The error model (``model/``) predicts the converter's counts from parameters measured on the oscillator blocks at one corner and mismatch sample. It runs the controller's calibration and reads clock by clock, so the calibrated code, the quantisation and the watchdog behave as in ``cdc_ctrl``. The command bench ``model`` (``benches/model.py``) simulates the blocks, fits the parameters and prints the model's figures. The bench ``agree`` (``benches/agree.py``) compares the model with the transistors on Tx/Tref at 2, 5 and 30 pF.
 
 Period equation
 ---------------
@@ -10,11 +10,11 @@ Each oscillator (A and B) has its own parameters. The period on a capacitor net 
 
 .. math::
 
-   T = \frac{(C + C_d)\,(v_{th} + V_{os})}{I - I_{leak}} + t_d(k),
+   T = \frac{(C + C_d)\,(v_{th} + V_{os})}{I - I_{leak}} + t_d + t_r(k),
    \qquad k = \frac{I - I_{leak}}{C + C_d},
-   \qquad t_d(k) = t_{d0} + t_{s}\left(\frac{k_{ref}}{k} - 1\right)
+   \qquad t_r(k) = t_{r0} + t_{s}\left(\frac{k_{ref}}{k} - 1\right)
 
-where C is the whole capacitance of the cx or cref net (capacitor, switch junctions and gates, wire), as the ideal ratio takes it (design review D4). B's current depends on the trim code. The trim array adds one thermometer-coded unit a step, so B's current is taken as linear in the code from 0 to 16 and from 16 to 31.
+where C is the whole capacitance of the cx or cref net (capacitor, switch junctions and gates, wire), as the ideal ratio takes it (design review D4). v\ :sub:`th` + V\ :sub:`os` is the ramp's level at the comparator's trip, and t\ :sub:`d` is the time from the trip to the reset edge. t\ :sub:`r` holds the rest of the period, which is the reset pulse, the release of the hold switch and the ramp's departure from a straight line between its ends and its middle.
 
 .. list-table::
    :header-rows: 1
@@ -25,42 +25,44 @@ where C is the whole capacitance of the cx or cref net (capacitor, switch juncti
      - net probe of the scout run: both nets and the lines on them follow 95% of vth, and the charge taken is integrated on 1 pF
    * - I − I\ :sub:`leak`, C\ :sub:`d`
      - least-squares line of the ramp time per volt (20% to 80% of vth) against C, from Cref, 2 pF and 30 pF for B and from Cref and 30 pF for A
+   * - V\ :sub:`os`, t\ :sub:`d`
+     - least-squares line of the ramp's peak over vth against its slope k, over the same points: the peak is V\ :sub:`os` + k·t\ :sub:`d`
+   * - t\ :sub:`r0`, t\ :sub:`s`
+     - least-squares fit of the period left over by the ramp and t\ :sub:`d`, against k\ :sub:`ref`/k − 1, over the same points
    * - I(code) of B
-     - ramp slope of B on Cref at codes 0, 16 and 31 times (Cref + C\ :sub:`d`)
-   * - v\ :sub:`th` + V\ :sub:`os`
-     - highest level of the ramp before its reset, on Cref at the corner's supply
-   * - t\ :sub:`d0`, t\ :sub:`s`
-     - least-squares fit of the period left over by the first term, against k\ :sub:`ref`/k, over the same points
+     - ramp slope of B on Cref at code 0 and at each bit alone (codes 1, 2, 4, 8 and 16), times (Cref + C\ :sub:`d`)
    * - I\ :sub:`leak`
      - drain current of the off reset and hold switches on the net, in the middle of the ramp, at the corner's temperature
    * - period jitter
      - estimate from ``.noise`` (below)
 
-The 5 pF period of B is simulated too and never enters the fit. The bench prints the model's error on it as ``period_5p_check_pct``.
+Every point of the fit comes from the main run, in which A is timed on Cref again, because vth settled 2.4 mV apart in the scout and main runs at tt (design notes, Threshold apart in the model's two runs). The 5 pF period of B is simulated too and never enters the fit. The bench prints the model's error on it as ``period_5p_check_pct``.
 
-t\ :sub:`d` is an effective delay. Besides the comparator delay, the reset pulse and the loop logic, it carries the ramp's departure from a straight line, because the slope is taken between 20% and 80% of vth. t\ :sub:`s` came out negative at every corner run so far (t\ :sub:`d` near −5 µs on 30 pF at ss_cold), which points to a ramp that is faster near ground than in its middle. That was not examined further. The model reproduces the 5 pF period within 0.04% all the same.
+The ramp goes on rising between the trip and the reset, so its peak on Cref stands about k·t\ :sub:`d` above the trip, 3 mV at tt and at ss_cold, and on 30 pF a fifteenth of that. The peak is therefore not taken as the trip level. The comparator's first stage was also tried as the trip, at the crossing of its output and its diode node, but it is not crossed before the reset in every sample, and the ramp's level at that crossing still moves with the slope (design notes, Trip at the comparator's balance). t\ :sub:`d` comes out between 300 and 490 ns at tt and ss_cold, the same on every net, and t\ :sub:`r` between 220 and 330 ns on Cref and between 590 and 920 ns on 30 pF.
+
+B's current at any code is its current at code 0 plus the step of each set bit, each step measured with that bit alone. The sum is exact for the thermometer-coded array, whose codes 1, 2, 4, 8 and 16 turn on 1, 2, 4, 8 and 16 units, and it holds for a binary-weighted array as long as no bit's current depends on the others.
 
 Supply
 ------
 
-The threshold, the offset, the currents and the delay are measured again at each supply limit that the corner's own supply is not (0.9 V and 1.8 V), on a whole period of A on Cref and of B on 2 pF after the supply has moved and settled. The period left over by the equation at that supply, with t\ :sub:`d` as fitted at the corner's supply, is the supply's shift of t\ :sub:`d`, which holds for every capacitance. Between the simulated supplies every supply parameter is interpolated linearly in vdd, and beyond them the nearest is held, so a supply that changes with time (the 10 mV/ms ramp of design review R6) can be modelled.
+The threshold, the offset and the currents are measured again at each supply limit that the corner's own supply is not (0.9 V and 1.8 V), on a whole period of A on Cref and of B on 2 pF after the supply has moved and settled. The offset there is the peak over vth less k·t\ :sub:`d`, with t\ :sub:`d` as fitted at the corner's supply. The period left over by the equation at that supply is the supply's shift of t\ :sub:`r`, which holds for every capacitance. Between the simulated supplies every supply parameter is interpolated linearly in vdd, and beyond them the nearest is held, so a supply that changes with time (the 10 mV/ms ramp of design review R6) can be modelled.
 
 Jitter
 ------
 
-ngspice has no periodic noise analysis, so the period jitter is an estimate. A separate deck holds the ramp node of one oscillator (bias, threshold, oscillator and pinned trim, without KLU, which breaks ``.noise``) at vth and runs ``.noise`` from 10 Hz to 100 MHz twice:
+ngspice has no periodic noise analysis, so the period jitter is an estimate. A separate deck holds the ramp node of one oscillator (bias, threshold, oscillator and pinned trim, without KLU, which breaks ``.noise``) at vth and runs ``.noise`` from 10 Hz to 100 MHz twice. The model keeps two parameters from it:
 
-* the comparator's output noise at its first stage, divided by its gain at 10 Hz, gives an input noise that is divided by the ramp slope,
-* the current noise of the mirror into the held node is weighted by one period's window, \|sin(πfT)/(πf)\|², and gives the charge noise of one ramp, which is divided by I.
+* the comparator's input noise, the output noise at its first stage divided by its gain at 10 Hz,
+* the current noise density of the mirror into the held node.
 
-The two add in power, and each period of the model gets an independent Gaussian draw with that deviation from a fixed seed. Flicker noise is correlated from one period to the next, which the model does not represent. The comparator is simulated at a static bias, so its noise during the trip is not simulated. The same deck serves both oscillators, with the mismatch of its own instance.
+Each period's jitter is computed on the net in use, at its own slope k, current I and period T. The comparator's noise divided by k, and the charge noise of one ramp divided by I, add in power. The charge noise is the current noise density weighted by one period's window, \|sin(πfT)/(πf)\|², and integrated over the simulated band. A 30 pF period therefore carries about ten times the jitter of a Cref period (jitter_b_30p_ns against jitter_b_ns). Each period of the model gets an independent Gaussian draw with that deviation from a fixed seed. Flicker noise is correlated from one period to the next, which the model does not represent. The comparator is simulated at a static bias, so its noise during the trip is not simulated. The same deck serves both oscillators, with the mismatch of its own instance, and the current noise density is taken at code 16 and the corner's supply for every code and supply.
 
 Pulling
 -------
 
-Both comparators take their threshold from the one vth tap. A reset drops the common source of the resetting oscillator's pair and kicks vth by a step k. While both oscillators run, as in a read, the model applies that step to the other one: if the other ramp's crossing of vth lies less than k divided by its slope after the reset, it crosses the lowered threshold at once, and its edge comes at the reset plus its trip delay t\ :sub:`d`. Pulling only brings an edge earlier. Near an integer ratio this locks the pair, and the count settles on the integer (design review S2). The calibration runs one oscillator at a time, so it sees no pulling.
+Both comparators take their threshold from the one vth tap. A reset drops the common source of the resetting oscillator's pair and kicks vth by a step Δv. While both oscillators run, as in a read, the model applies that step to the other one. If the other ramp's trip lies less than Δv/k after the reset, it crosses the lowered threshold at once, and its edge comes at the reset plus its t\ :sub:`d`. Pulling only brings an edge earlier. Near an integer ratio this locks the pair, and the count settles on the integer (design review S2). The calibration runs one oscillator at a time, so it sees no pulling.
 
-k is measured in the main run of the bench as the largest step of vth within 1 µs of a reset, for A on 30 pF while B runs on Cref and for B on Cref while A runs on 30 pF, as the pair bench takes its row vth_kick. The model holds k at the corner's supply, and it takes the step as lasting through the band, so it does not follow vth's recovery through the tap.
+Δv is measured in the main run of the bench as the largest step of vth within 1 µs of a reset, for A on 30 pF while B runs on Cref and for B on Cref while A runs on 30 pF, as the pair bench takes its row vth_kick. The model holds Δv at the corner's supply, and it takes the step as lasting through the band, so it does not follow vth's recovery through the tap.
 
 Controller
 ----------
@@ -90,16 +92,28 @@ The bench prints these figures. One calibration at the corner's supply serves th
    * - sndr_db
      - 256 back-to-back conversions at M = 128 of a sine from 2 to 30 pF held during each conversion, 7 cycles (coherent), code SNDR with DC left out
      - sndr, sndr_stretch
-   * - ratio_diff_pct (agree)
-     - model's Tx/Tref at 5 pF and code 16 over the ratio deck's, minus 1
-     - model_agreement
+   * - period_5p_check_pct
+     - model's period of B on 5 pF at code 16 over the simulated one, minus 1
+     -
+   * - td_a_ns, td_b_ns, tr_a_ns, tr_b_ns, tr_a_30p_ns, tr_b_30p_ns
+     - t\ :sub:`d`, and t\ :sub:`r` on Cref and on 30 pF
+     -
+   * - jitter_a_ns, jitter_b_ns, jitter_a_30p_ns, jitter_b_30p_ns
+     - period jitter on Cref and on 30 pF, B at code 16
+     -
+   * - current_b0_na to current_b16_na, current_b31_na
+     - B's current at code 0 and each bit alone, and at code 31 from their sum
+     -
+   * - ratio_diff_pct, ratio_2p_diff_pct, ratio_30p_diff_pct (agree)
+     - model's Tx/Tref at 5, 2 and 30 pF and code 16 over the ratio deck's (ratio, ratio_2p, ratio_30p), minus 1
+     - model_agreement, model_agreement_2p, model_agreement_30p
 
-The ratio deck of ``agree`` runs on the schematic core, because the extracted core is too slow for it (``signoff/pending``, extracted_core). model_agreement therefore compares the model with the schematic.
+The ratio decks of ``agree`` run on the schematic core, because the extracted core is too slow for them (``signoff/pending``, extracted_core). The agreement rows therefore compare the model with the schematic.
 
 Runs
 ----
 
-Figures of one ``signoff sim`` run of the bench ``model`` at the three corners with two mismatch samples each, on the schematic (``make model-records``, first step, with the model bench in the configuration). Sample 1 is shown. A run took about 95 s at tt, 80 s at ss_cold and 90 s at ff_hot, five at a time beside other simulations.
+Figures of one ``signoff sim`` run of the bench ``model`` at tt and one at ss_cold, with two mismatch samples each, on the schematic. Sample 1 is shown, and the range over both samples where it differs. The run took 1.9 minutes at tt with two samples side by side, and 3.3 minutes at ss_cold one sample after the other, beside one other simulation.
 
 .. list-table::
    :header-rows: 1
@@ -107,69 +121,94 @@ Figures of one ``signoff sim`` run of the bench ``model`` at the three corners w
    * - Figure
      - tt
      - ss_cold
-     - ff_hot
    * - read_5p_counts
      - 317
      - 316
-     - 316
    * - calibrated_code
-     - 14
-     - 15
-     - 14
+     - 14 (17)
+     - 15 (18)
    * - read_2p_err_pct
-     - −0.61
-     - −0.03
-     - −0.20
+     - −0.61 (−0.61 to −0.59)
+     - −0.03 (−0.03 to −0.01)
    * - read_5p_err_pct
-     - −0.89
-     - −1.23
-     - −1.41
+     - −0.89 (−0.89 to −0.87)
+     - −1.23 (−1.23 to −1.21)
    * - read_30p_err_pct
-     - −1.60
-     - −2.04
-     - −2.00
+     - −1.71 (−1.71 to −1.64)
+     - −1.98 (−2.02 to −1.98)
    * - cross_supply_err_pct
-     - −1.97
-     - −1.92
-     - −2.56
+     - −1.97 (−1.97 to −1.90)
+     - −1.86 (−1.86 to −1.84)
    * - sndr_db
-     - 63.6
-     - 62.1
-     - 64.2
+     - 63.3 (62.5 to 63.3)
+     - 62.3 (62.0 to 62.3)
    * - period_5p_check_pct
-     - +0.0002
-     - −0.0008
-     - −0.035
+     - +0.042
+     - −0.074
    * - current_a_na, current_b_na
      - 17.39, 17.82
      - 14.09, 14.46
-     - 26.24, 26.82
    * - cd_a_ff, cd_b_ff
-     - 11.69, 11.86
-     - 13.78, 13.82
-     - 11.56, 11.52
+     - 12.01, 11.89
+     - 14.06, 13.82
    * - vos_a_mv, vos_b_mv
-     - −0.71, +4.34
-     - −0.15, +5.37
-     - −0.57, +4.72
-   * - jitter_a_ns, jitter_b_ns
-     - 46.8, 45.3
-     - 51.9, 50.3
-     - 32.2, 31.2
+     - −3.64, +1.56
+     - −3.04, +2.27
+   * - td_a_ns, td_b_ns
+     - 348, 349
+     - 453, 460
+   * - tr_a_ns, tr_b_ns (Cref)
+     - 278, 326
+     - 258, 289
+   * - tr_a_30p_ns, tr_b_30p_ns
+     - 609, 802
+     - 697, 825
+   * - jitter_a_ns, jitter_b_ns (Cref)
+     - 46.7, 45.2
+     - 51.7, 50.1
+   * - jitter_a_30p_ns, jitter_b_30p_ns
+     - 446, 433
+     - 465, 451
+   * - current_b0_na, current_b1_na, current_b2_na, current_b4_na, current_b8_na, current_b16_na
+     - 16.06, 16.17, 16.27, 16.50, 16.96, 17.82
+     - 13.03, 13.12, 13.20, 13.39, 13.76, 14.46
+   * - current_b31_na (sum of the bits)
+     - 19.48
+     - 15.80
    * - leak_a_pa, leak_b_pa
      - 1.83, 1.64
      - 0.12, 0.11
-     - 45.6, 40.9
    * - kick_a_mv, kick_b_mv
-     - 0.088, 0.088
-     - 0.064, 0.063
-     - 0.128, 0.126
+     - 0.090, 0.088
+     - 0.063, 0.062
 
-cross_supply is a row at ss_cold and cross_supply_hot the same case at ff_hot. At ff_hot the chopped 30 pF read after a calibration at the other supply limit reads −2.56%, which the model ascribes to the gain error of the 30 pF read at the low supply and not to the offsets, which the chopped read cancels.
+B's current at code 31, built from code 0 and the five bits, is 19.4758 nA at tt sample 1. The former bench timed code 31 itself on the same sample and read 19.4755 nA (signoff sim of the model bench at tt before the bit weights).
 
-The read errors are mostly the gain error that calibration on Cref cannot remove: C\ :sub:`d` and t\ :sub:`d` weigh more on Cref than on the sensor. The planted fault ``pinned_trim_on_b`` (A's pinned trim units on B's summing node) drives the calibration to code 0 and reads 5 pF as 285 and 286 counts at tt (two samples, run on a patched copy). The sign-off plants it only at a release, because it reruns read_5p over 30 model runs.
+cross_supply is a row at ss_cold and cross_supply_hot the same case at ff_hot. The runs above do not include ff_hot. In the sign-off run that the README lists under Results, before the present trip and jitter, the chopped 30 pF read after a calibration at the other supply limit read −2.10% to −2.56% at ff_hot, which the model ascribes to the gain error of the 30 pF read at the low supply and not to the offsets, which the chopped read cancels.
 
-One ``signoff sim`` run of the bench ``agree`` at tt (no mismatch, about 2.5 minutes) gave a model ratio of 2.4601 against 2.4590 from the ratio deck on the schematic, so ratio_diff_pct is +0.046%.
+The read errors are mostly the gain error that calibration on Cref cannot remove: C\ :sub:`d`, t\ :sub:`d` and t\ :sub:`r` weigh more on Cref than on the sensor. The planted fault ``pinned_trim_on_b`` (A's pinned trim units on B's summing node) drives the calibration to code 0 and reads 5 pF as 285 and 286 counts at tt (two samples, run on a patched copy before the present trip and jitter). The sign-off plants it only at a release, because it reruns read_5p over 30 model runs.
+
+One ``signoff sim`` run of the bench ``agree`` at tt (no mismatch, 7.6 minutes) gave these ratios, model against the ratio decks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sensor
+     - Model
+     - Transistors
+     - Difference
+   * - 2 pF (ratio_2p)
+     - 0.99831
+     - 0.99816
+     - +0.015%
+   * - 5 pF (ratio)
+     - 2.4598
+     - 2.4590
+     - +0.034%
+   * - 30 pF (ratio_30p)
+     - 14.639
+     - 14.636
+     - +0.016%
 
 Records
 -------
@@ -194,4 +233,4 @@ Records
    * - model_runs.csv
      - every run of the target and whether it gave parameters
 
-In the committed tables every one of the 42 runs gave parameters and no read failed (``make model-records`` on the present model and schematics, five runs at a time). Over the 30 samples at ss_cold, cross_supply_err_pct lies between −1.92% and −1.54%, read_5p_counts between 316 and 318, read_30p_err_pct between −2.14% and −1.33%, and sndr_db between 61.5 and 63.1 dB. A calibration during a 10 mV/ms rise from 0.9 V at ss_cold settles two codes below the one found at a steady supply and reads 5 pF 0.52% low, against 1.23% low without the ramp. The plain read at 1.8 V after a calibration at 0.9 V (tt, 0 °C) is 1.84% low and the chopped read 0.58% low.
+The committed tables were written by the model before its trip was taken from the peak against the slope and before each net carried its own jitter (design notes, Model offset taken at the ramp's peak), and they have not been written again since. In them every one of the 42 runs gave parameters and no read failed (``make model-records``, five runs at a time). Over the 30 samples at ss_cold, cross_supply_err_pct lies between −1.92% and −1.54%, read_5p_counts between 316 and 318, read_30p_err_pct between −2.14% and −1.33%, and sndr_db between 61.5 and 63.1 dB. A calibration during a 10 mV/ms rise from 0.9 V at ss_cold settles two codes below the one found at a steady supply and reads 5 pF 0.52% low, against 1.23% low without the ramp. The plain read at 1.8 V after a calibration at 0.9 V (tt, 0 °C) is 1.84% low and the chopped read 0.58% low.
