@@ -1,12 +1,8 @@
-"""Writes the model's known-answer inputs from ideal ramps worked out by hand.
+"""Writes the model's known-answer inputs, worked out by hand from ideal ramps.
 
-model_measured.json holds block measurements of an ideal pair as the fit takes them. Each
-model_noise_good and model_noise_garbled hold a current noise spectrum as the noise deck
-writes it, the second with one line of three fields. Each
-model_ramp_CASE_scout.log and model_ramp_CASE_main.log holds the figure lines that the model
-bench's scout and main runs would print for a pair of straight ramps with a given trip offset,
-trip delay and rest of the period. In offset_first A's offset is the larger and B's delay the
-longer, in delay_first the reverse, so that an offset and an overshoot swapped in the fit show.
+The ramp cases are the lines that the model bench's scout and main runs would print for straight
+ramps of a given trip offset and delay. In offset_first A's offset is the larger and B's delay
+the longer, in delay_first the reverse.
 """
 
 import importlib.util
