@@ -62,9 +62,10 @@ flow:
 test:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
-# every trim code over 30 mismatch seeds at ss_cold, kept out of check for its length
+# every trim code over 30 mismatch seeds at ss_cold, and once without mismatch at three corners,
+# kept out of check for its length
 trim-sweep: netlist
-	$(PYTHON) benches/trim_sweep.py --corner ss_cold --seeds 30 --jobs 3 --out doc/results/trim_sweep.csv
+	$(PYTHON) benches/trim_sweep.py --corner ss_cold --seeds 30 --jobs 2 --nominal tt,ss_cold,ff_hot --out doc/results/trim_sweep.csv
 
 # each block's shortest benches at the corners beyond the sign-off's, on the schematic
 CROSSINGS := ss_high_supply,ff_low_supply,ss_passives_low,ff_passives_high

@@ -5,55 +5,21 @@ alswap-cdc trim bits alone with vaon below vdd
 * solver shunts of 1 pS would add picoamps at every junction, so they are lowered
 .option gmin=1e-15
 
-* separate mirror units, sixteen to a cell
-.subckt units16 d g s
-x0 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x1 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x2 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x3 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x4 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x5 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x6 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x7 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x8 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x9 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x10 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x11 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x12 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x13 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x14 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-x15 d g s s sky130_fd_pr__pfet_01v8_lvt L=10 W=0.56 nf=1 ad=0.1624 as=0.1624 pd=1.7 ps=1.7
-.ends units16
-
 * supply and bias line
 vvdd vdd 0 {vdd}
 ibias vpb 0 20n
 
-* diode of separate units, as the mirror
-xdiode0 vpb vpb vdd units16
-xdiode1 vpb vpb vdd units16
-xdiode2 vpb vpb vdd units16
-xdiode3 vpb vpb vdd units16
-xdiode4 vpb vpb vdd units16
-xdiode5 vpb vpb vdd units16
-xdiode6 vpb vpb vdd units16
-xdiode7 vpb vpb vdd units16
-xdiode8 vpb vpb vdd units16
-xdiode9 vpb vpb vdd units16
+* the bias diode's geometry: four devices of 40 units
+xdiode vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 mult=4 m=4
 
-* oscillator b stand-in: 144-unit mirror and cascode into the ramp level
+* oscillator b stand-in: its four mirror devices and cascode into the ramp level
 vmirror mirror isum 0
-xmirror0 mirror vpb vdd units16
-xmirror1 mirror vpb vdd units16
-xmirror2 mirror vpb vdd units16
-xmirror3 mirror vpb vdd units16
-xmirror4 mirror vpb vdd units16
-xmirror5 mirror vpb vdd units16
-xmirror6 mirror vpb vdd units16
-xmirror7 mirror vpb vdd units16
-xmirror8 mirror vpb vdd units16
+xmirror0 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=43.2 nf=1 ad=12.528 as=12.528 pd=86.98 ps=86.98
+xmirror1 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=43.2 nf=1 ad=12.528 as=12.528 pd=86.98 ps=86.98
+xmirror2 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=43.2 nf=1 ad=12.528 as=12.528 pd=86.98 ps=86.98
+xmirror3 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=43.2 nf=1 ad=12.528 as=12.528 pd=86.98 ps=86.98
 vcas vcas 0 {vdd/4}
-xcascode drain vcas isum isum sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcascode drain vcas isum vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 vramp drain 0 0.3
 
 * trim under test

@@ -21,7 +21,8 @@ CENTRE = 16
 SETTLE = 300e-6
 DWELL = 10e-6
 AVERAGE = 2e-6
-COLUMNS = ("seed", "lsb_pa", "step_15_16", "worst_step", "worst_code", "best_code", "residual_pct", "in_range")
+COLUMNS = ("seed", "lsb_pa", "step_15_16", "worst_step", "worst_code", "monotonic", "best_code", "residual_pct",
+           "in_range")
 
 
 class SweepError(BenchError):
@@ -35,8 +36,8 @@ def corner(name, limits):
     raise SweepError(f"no corner {name} in {limits}")
 
 
-def header(entry, seed, pdk):
-    """The kit's combined models for one corner, with mismatch on."""
+def header(entry, seed, pdk, mismatch=True):
+    """The kit's combined models for one corner, with mismatch on or off."""
     process, res, cap = entry["process"], entry.get("res"), entry.get("cap")
     library = Path(pdk) / "libs.tech/combined"
     parameters = f"res_{res or 'nom'}", f"cap_{cap or 'nom'}"
@@ -50,7 +51,8 @@ def header(entry, seed, pdk):
         f"rescap/{rescap}.spice",
         f"rescap/{rescap}__lin.spice",
     ]
-    lines = [f"* {entry['name']}, mismatch seed {seed}", ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0"]
+    draw = f"mismatch seed {seed}" if mismatch else "no mismatch"
+    lines = [f"* {entry['name']}, {draw}", f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0"]
     lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
     lines += [f".include {library / name}" for name in files]
     lines += [f".option seed={seed} method=gear", f".temp {entry['temp']}"]
@@ -148,6 +150,7 @@ def figures(current_a, current_b):
         "step_15_16": steps[15],
         "worst_step": steps[worst],
         "worst_code": worst,
+        "monotonic": int(min(steps) > 0),
         "best_code": best,
         "residual_pct": 100 * (1 / ratio[best] - 1),
         "in_range": int(ratio[0] <= 1 <= ratio[-1]),
@@ -155,7 +158,7 @@ def figures(current_a, current_b):
 
 
 def summary(rows):
-    """Worst step over every seed, each step's sigma across seeds, residual extremes."""
+    """Worst step over every seed, each step's mean and sigma across seeds, residual extremes."""
     if len(rows) < 2:
         raise SweepError("a spread needs two seeds or more")
     worst = max(rows, key=lambda row: abs(row["worst_step"] - 1))
@@ -166,25 +169,31 @@ def summary(rows):
         "worst_step": worst["worst_step"],
         "worst_seed": worst["seed"],
         "worst_code": worst["worst_code"],
+        "mean_15_16": statistics.fmean(row["steps"][15] for row in rows),
         "sigma_15_16": sigmas[15],
         "sigma_widest": sigmas[widest],
         "widest_code": widest,
         "residual_min_pct": min(residuals),
         "residual_max_pct": max(residuals),
         "in_range": sum(row["in_range"] for row in rows),
+        "monotonic": sum(row["monotonic"] for row in rows),
     }
 
 
-def table(rows, total, note):
+def table(rows, total, note, nominal=()):
     lines = [f"# {note}", ",".join(COLUMNS)]
     for row in rows:
         lines.append(",".join(fixed(row[name]) for name in COLUMNS))
     lines.append(f"# worst step {total['worst_step']:.3f} LSB (seed {total['worst_seed']}, "
-                 f"code {total['worst_code']} to {total['worst_code'] + 1})")
-    lines.append(f"# step sigma {total['sigma_15_16']:.3f} LSB from 15 to 16, "
-                 f"widest {total['sigma_widest']:.3f} LSB from {total['widest_code']} to {total['widest_code'] + 1}")
+                 f"code {total['worst_code']} to {total['worst_code'] + 1}), "
+                 f"{total['monotonic']} of {len(rows)} seeds monotonic")
+    lines.append(f"# step from 15 to 16 {total['mean_15_16']:.3f} LSB mean, sigma {total['sigma_15_16']:.3f} LSB, "
+                 f"widest sigma {total['sigma_widest']:.3f} LSB from {total['widest_code']} to {total['widest_code'] + 1}")
     lines.append(f"# residual at the best code {total['residual_min_pct']:+.3f}% to {total['residual_max_pct']:+.3f}%, "
                  f"{total['in_range']} of {len(rows)} seeds in range")
+    for name, row in nominal:
+        lines.append(f"# without mismatch at {name}: step from 15 to 16 {row['step_15_16']:.3f} LSB, "
+                     f"worst step {row['worst_step']:.3f} LSB (code {row['worst_code']} to {row['worst_code'] + 1})")
     return "\n".join(lines) + "\n"
 
 
@@ -192,9 +201,9 @@ def fixed(value):
     return str(value) if isinstance(value, int) else f"{value:.4f}"
 
 
-def run_seed(seed, entry, folder, pdk):
+def run_seed(seed, entry, folder, pdk, mismatch=True):
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "header.spice").write_text(header(entry, seed, pdk))
+    (folder / "header.spice").write_text(header(entry, seed, pdk, mismatch))
     netlists = [ROOT / f"build/netlist/{cell}.spice" for cell in CELLS]
     vaon = entry.get("params", {}).get("vaon", entry["vdd"])
     # the sweep runs outside signoff, so it writes the start-up file that signoff gives its benches
@@ -210,7 +219,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="ss_cold")
     parser.add_argument("--seeds", type=int, default=30)
-    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--nominal", default="", help="corners, with commas, also run once without mismatch")
     parser.add_argument("--build", default="build/trim_sweep")
     parser.add_argument("--out", default="doc/results/trim_sweep.csv")
     args = parser.parse_args()
@@ -218,11 +228,15 @@ def main():
     for cell in CELLS:
         if not (ROOT / f"build/netlist/{cell}.spice").is_file():
             raise SweepError(f"no netlist of {cell}; run make netlist")
-    entry = corner(args.corner, ROOT / "signoff/alswap.limits.toml")
+    limits = ROOT / "signoff/alswap.limits.toml"
+    entry = corner(args.corner, limits)
+    plain = [corner(name, limits) for name in args.nominal.split(",") if name]
     pdk = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A")
     seeds = range(1, args.seeds + 1)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         rows = list(pool.map(lambda seed: run_seed(seed, entry, ROOT / args.build / f"seed_{seed}", pdk), seeds))
+        nominal = list(pool.map(lambda each: (each["name"], run_seed(0, each, ROOT / args.build / f"nominal_{each['name']}",
+                                                                     pdk, mismatch=False)), plain))
     total = summary(rows)
 
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
@@ -231,9 +245,11 @@ def main():
             f"steps in LSB of each seed's mean step from code 0 to 31")
     out = ROOT / args.out
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(table(rows, total, note))
+    out.write_text(table(rows, total, note, nominal))
     for name, value in total.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    for name, row in nominal:
+        print(f"step_15_16 without mismatch at {name} = {row['step_15_16']:.6g}")
 
 
 if __name__ == "__main__":

@@ -6,7 +6,6 @@ S {}
 E {}
 N 120 -110 120 -90 {lab=vdd}
 N 480 -110 480 -90 {lab=vdd}
-N 1070 -250 1070 -230 {lab=vdd}
 N 840 -100 840 -80 {lab=vdd}
 N 840 20 840 40 {lab=vdd}
 N 1300 -100 1300 -80 {lab=vdd}
@@ -31,9 +30,6 @@ N 120 -90 140 -90 {lab=vdd}
 N 480 -60 500 -60 {lab=vdd}
 N 500 -90 500 -60 {lab=vdd}
 N 480 -90 500 -90 {lab=vdd}
-N 1070 -200 1090 -200 {lab=vdd}
-N 1090 -230 1090 -200 {lab=vdd}
-N 1070 -230 1090 -230 {lab=vdd}
 N 820 -60 840 -60 {lab=vdd}
 N 840 -80 840 -60 {lab=vdd}
 N 820 60 840 60 {lab=vdd}
@@ -152,7 +148,6 @@ N 5520 90 5540 90 {lab=vss}
 N 5680 60 5700 60 {lab=vss}
 N 5680 60 5680 90 {lab=vss}
 N 5680 90 5700 90 {lab=vss}
-N 1010 -200 1030 -200 {lab=vpb}
 N 1760 -200 1780 -200 {lab=vpt}
 N 2360 -60 2380 -60 {lab=vpt}
 N 3260 -60 3280 -60 {lab=vpt}
@@ -163,10 +158,7 @@ N 1360 60 1380 60 {lab=vcas}
 N 0 0 80 0 {lab=en}
 N 80 -60 80 0 {lab=en}
 N 80 0 80 60 {lab=en}
-N 1070 -170 1070 -130 {lab=isum}
 N 740 -130 820 -130 {lab=isum}
-N 820 -130 1070 -130 {lab=isum}
-N 1070 -130 1320 -130 {lab=isum}
 N 820 -130 820 -90 {lab=isum}
 N 1320 -130 1320 -90 {lab=isum}
 N 1320 90 1320 160 {lab=chg}
@@ -291,6 +283,35 @@ N 5220 0 5480 0 {lab=stretched_n}
 N 5480 -60 5480 0 {lab=stretched_n}
 N 5480 0 5480 60 {lab=stretched_n}
 N 5520 -150 5520 -90 {lab=out_stack}
+N 900 -250 900 -230 {lab=vdd}
+N 900 -200 920 -200 {lab=vdd}
+N 920 -230 920 -200 {lab=vdd}
+N 900 -230 920 -230 {lab=vdd}
+N 840 -200 860 -200 {lab=vpb}
+N 900 -170 900 -130 {lab=isum}
+N 1020 -250 1020 -230 {lab=vdd}
+N 1020 -200 1040 -200 {lab=vdd}
+N 1040 -230 1040 -200 {lab=vdd}
+N 1020 -230 1040 -230 {lab=vdd}
+N 960 -200 980 -200 {lab=vpb}
+N 1020 -170 1020 -130 {lab=isum}
+N 1140 -250 1140 -230 {lab=vdd}
+N 1140 -200 1160 -200 {lab=vdd}
+N 1160 -230 1160 -200 {lab=vdd}
+N 1140 -230 1160 -230 {lab=vdd}
+N 1080 -200 1100 -200 {lab=vpb}
+N 1140 -170 1140 -130 {lab=isum}
+N 1260 -250 1260 -230 {lab=vdd}
+N 1260 -200 1280 -200 {lab=vdd}
+N 1280 -230 1280 -200 {lab=vdd}
+N 1260 -230 1280 -230 {lab=vdd}
+N 1200 -200 1220 -200 {lab=vpb}
+N 1260 -170 1260 -130 {lab=isum}
+N 820 -130 900 -130 {lab=isum}
+N 900 -130 1020 -130 {lab=isum}
+N 1020 -130 1140 -130 {lab=isum}
+N 1140 -130 1260 -130 {lab=isum}
+N 1260 -130 1320 -130 {lab=isum}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=vpb}
@@ -307,9 +328,12 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -60 0 0 {name=MEN1 L=0.35 W=0.84 nf=1 mul
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 60 0 0 {name=MEN2 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 -60 0 0 {name=MEN3 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 60 0 0 {name=MEN4 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 -200 0 0 {name=MM L=10 W=0.56 nf=1 mult=144 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 -200 0 0 {name=MM1 L=8 W=43.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MM2 L=8 W=43.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -200 0 0 {name=MM3 L=8 W=43.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1240 -200 0 0 {name=MM4 L=8 W=43.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -60 0 1 {name=MS L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 60 0 1 {name=MC L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 60 0 1 {name=MC L=3 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=MT L=1 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -60 0 1 {name=MI1 L=1.4 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -60 0 0 {name=MI2 L=1.4 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -343,7 +367,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 5500 -60 0 0 {name=MO8 L=0.35 W=1.26 nf=1 mul
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5500 60 0 0 {name=MO9 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 5720 60 0 1 {name=MO10 L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -60 0 0 {name=MPARK L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 60 0 0 {name=MDUMP L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 60 0 0 {name=MDUMP L=3 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {enable buffer} 20 -400 0 0 0.3 0.3 {}
 T {charge and park paths} 740 -400 0 0 0.3 0.3 {}
 T {comparator} 1650 -400 0 0 0.3 0.3 {}
@@ -365,16 +389,12 @@ isum holds its level and
 no enable kicks vpb} 925 -88 0 0 0.16 0.16 {}
 T {copy of MC: park sits
 where feed sits in a ramp} 925 32 0 0 0.16 0.16 {}
-T {144 separate units of w
-0.56 l 10 at 125 pa, drawn
-apart in the array, as the
-vpb reference} 1175 -228 0 0 0.16 0.16 {}
 T {off while disabled,
 millivolts at 20 na} 1455 -88 0 0 0.16 0.16 {}
 T {two fingers share one
-small drain on chg} 1455 32 0 0 0.16 0.16 {}
-C {lab_pin.sym} 1070 -250 2 0 {name=l5 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1010 -200 0 0 {name=l6 sig_type=std_logic lab=vpb}
+small drain on chg; l 3
+for a gain near 140, so
+isum stays off the ramp} 1455 32 0 0 0.16 0.16 {}
 C {lab_pin.sym} 840 -100 2 0 {name=l7 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 840 20 2 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1300 -100 2 0 {name=l9 sig_type=std_logic lab=vdd}
@@ -479,3 +499,16 @@ C {lab_pin.sym} 5520 110 2 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5520 -230 2 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5540 -100 2 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5700 110 2 0 {name=l48 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 900 -250 2 0 {name=l100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 840 -200 0 0 {name=l101 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1020 -250 2 0 {name=l102 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 960 -200 0 0 {name=l103 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1140 -250 2 0 {name=l104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 -200 0 0 {name=l105 sig_type=std_logic lab=vpb}
+C {lab_pin.sym} 1260 -250 2 0 {name=l106 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1200 -200 0 0 {name=l107 sig_type=std_logic lab=vpb}
+T {MM1 to MM4: 36 units each, W 43.2
+L 8, each its own draw, the bias
+diode's geometry so the ratio holds
+at every corner; one common-centroid
+row with B's} 860 -340 0 0 0.16 0.16 {}
