@@ -10,14 +10,14 @@ vvdd vdd 0 {vdd}
 ibias vpb 0 20n
 
 * the bias diode's geometry: four devices of 40 units
-xdiode vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=48 nf=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 mult=4 m=4
+xdiode vpb vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=36 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 mult=4 m=4
 
 * oscillator b stand-in: its four mirror devices and cascode into the ramp level
 vmirror mirror isum 0
-xmirror0 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=43.2 nf=1 ad=12.528 as=12.528 pd=86.98 ps=86.98
-xmirror1 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=43.2 nf=1 ad=12.528 as=12.528 pd=86.98 ps=86.98
-xmirror2 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=43.2 nf=1 ad=12.528 as=12.528 pd=86.98 ps=86.98
-xmirror3 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=43.2 nf=1 ad=12.528 as=12.528 pd=86.98 ps=86.98
+xmirror0 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=32.4 nf=1 ad=9.396 as=9.396 pd=65.38 ps=65.38
+xmirror1 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=32.4 nf=1 ad=9.396 as=9.396 pd=65.38 ps=65.38
+xmirror2 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=32.4 nf=1 ad=9.396 as=9.396 pd=65.38 ps=65.38
+xmirror3 mirror vpb vdd vdd sky130_fd_pr__pfet_01v8_lvt L=6 W=32.4 nf=1 ad=9.396 as=9.396 pd=65.38 ps=65.38
 vcas vcas 0 {vdd/4}
 xcascode drain vcas isum vdd sky130_fd_pr__pfet_01v8_lvt L=3 W=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 vramp drain 0 0.3

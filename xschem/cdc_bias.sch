@@ -117,10 +117,10 @@ C {iopin.sym} -400 -470 0 0 {name=p2 lab=vss}
 C {opin.sym} 270 -380 0 0 {name=p3 lab=vpb}
 C {opin.sym} 1060 -180 0 0 {name=p4 lab=vpt}
 C {opin.sym} 840 80 0 0 {name=p5 lab=vnb}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -240 0 0 {name=MP1 L=8 W=48 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -240 0 0 {name=MP1 L=6 W=36 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 40 -120 0 1 {name=MN5 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 40 0 0 1 {name=MN2 L=2 W=8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -240 0 0 {name=MP2 L=8 W=48 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 450 -240 0 0 {name=MP2 L=6 W=36 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 450 0 0 0 {name=MN1 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 90 0 0 {name=R1 L=122 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 20 210 0 0 {name=R2 L=122 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
@@ -138,7 +138,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1900 -60 0 0 {name=MS1 L=1 W=0.42 nf=1 mult=1 ad=
 T {core} -100 -480 0 0 0.3 0.3 {}
 T {vpt leg} 800 -480 0 0 0.3 0.3 {}
 T {start-up} 1300 -480 0 0 0.3 0.3 {}
-T {four devices of W 48 L 8,
+T {four devices of W 36 L 6,
 160 units of the core's
 mirror geometry, so the
 ratio holds at every

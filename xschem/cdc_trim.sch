@@ -292,7 +292,7 @@ C {lab_pin.sym} 820 -110 2 0 {name=l5 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 60 0 0 {name=MG0N L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 110 2 0 {name=l6 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 0 0 1 {name=l7 sig_type=std_logic lab=gate0}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=MU0 L=20 W=1.88 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=MU0 L=20 W=2.21 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -200 2 0 {name=l8 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 -150 0 0 {name=l9 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MS0 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -310,7 +310,7 @@ C {lab_pin.sym} 820 310 2 0 {name=l15 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 480 0 0 {name=MG1N L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 530 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 420 0 1 {name=l17 sig_type=std_logic lab=gate1}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 270 0 0 {name=MU1 L=20 W=4.82 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 270 0 0 {name=MU1 L=20 W=6.48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 220 2 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 270 0 0 {name=l19 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -328,7 +328,7 @@ C {lab_pin.sym} 820 730 2 0 {name=l25 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 900 0 0 {name=MG2N L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 950 2 0 {name=l26 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 840 0 1 {name=l27 sig_type=std_logic lab=gate2}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 690 0 0 {name=MU2 L=20 W=12.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 690 0 0 {name=MU2 L=20 W=13.32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 640 2 0 {name=l28 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 690 0 0 {name=l29 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 840 0 0 {name=MS2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -346,7 +346,7 @@ C {lab_pin.sym} 820 1150 2 0 {name=l35 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1320 0 0 {name=MG3N L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1370 2 0 {name=l36 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1260 0 1 {name=l37 sig_type=std_logic lab=gate3}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1110 0 0 {name=MU3 L=20 W=24.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1110 0 0 {name=MU3 L=20 W=26.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1060 2 0 {name=l38 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 1110 0 0 {name=l39 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1260 0 0 {name=MS3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -364,12 +364,12 @@ C {lab_pin.sym} 820 1570 2 0 {name=l45 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1740 0 0 {name=MG4N L=0.35 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1790 2 0 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 1680 0 1 {name=l47 sig_type=std_logic lab=gate4}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1530 0 0 {name=MU4 L=18.2 W=43.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1530 0 0 {name=MU4 L=18.2 W=47.29 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1480 2 0 {name=l48 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 1530 0 0 {name=l49 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1680 0 0 {name=MS4 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 1650 0 1 {name=l50 sig_type=std_logic lab=unit4}
-T {W 1.88 L 20: one unit; L at the
+T {W 2.21 L 20: one unit; L at the
 top of the kit's bin gives
 the widest device, whose
 weight moves least with
@@ -378,28 +378,26 @@ T {W 0.5 L 0.5 pfet_01v8, well on
 the unit's node: standard vt and
 L 0.5 keep five off switches
 near 1 pa at ff, 70 c} 1270 10 0 0 0.16 0.16 {}
-T {W 4.82 L 20: two units} 1270 230 0 0 0.16 0.16 {}
+T {W 6.48 L 20: two units} 1270 230 0 0 0.16 0.16 {}
 T {W 1 L 0.5: width doubles
 with the bit, same drop} 1270 430 0 0 0.16 0.16 {}
-T {W 12.26 L 20: four units} 1270 650 0 0 0.16 0.16 {}
+T {W 13.32 L 20: four units} 1270 650 0 0 0.16 0.16 {}
 T {W 2 L 0.5: width doubles
 with the bit, same drop} 1270 850 0 0 0.16 0.16 {}
-T {W 24 L 20: eight units,
-1% light at tt so that
-7 to 8 steps one LSB at
-ss, 0 c} 1270 1070 0 0 0.16 0.16 {}
+T {W 26.2 L 20: eight units} 1270 1070 0 0 0.16 0.16 {}
 T {W 4 L 0.5: width doubles
 with the bit, same drop} 1270 1270 0 0 0.16 0.16 {}
-T {W 43.2 L 18.2: sixteen units
-at the mirror's W, 790 um2
-for a 0.2 LSB sigma of
-the 15 to 16 step; light
-at tt so that the step is
-one LSB at ss, 0 c} 1270 1490 0 0 0.16 0.16 {}
+T {W 47.29 L 18.2: sixteen
+units, 860 um2 for a
+0.2 LSB sigma of the 15
+to 16 step} 1270 1490 0 0 0.16 0.16 {}
 T {W 8 L 0.5: width doubles
 with the bit, same drop} 1270 1690 0 0 0.16 0.16 {}
 T {bit inputs from the always-on domain} 0 -760 0 0 0.3 0.3 {}
 T {units and switches} 1150 -760 0 0 0.3 0.3 {}
+T {widths set without mismatch at ss, 0 c, where the narrow low bits weigh least:
+every step there lies between 0.97 and 1.04 LSB, and the 15 to 16 step
+reads 0.89 LSB at tt and 0.76 LSB at ff, 70 c} 1150 -700 0 0 0.16 0.16 {}
 T {inverter pair from vdd, then
 the switch driver: a high bit
 turns its switch on; W 0.42

@@ -75,44 +75,44 @@ C {iopin.sym} -300 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -540 0 0 {name=p3 lab=vpb}
 C {iopin.sym} 1700 -300 0 0 {name=p4 lab=isum}
 C {lab_pin.sym} 1120 0 0 0 {name=l1 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=MU0 L=20 W=1.88 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -150 0 0 {name=MU0 L=20 W=2.21 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -200 2 0 {name=l2 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 -150 0 0 {name=l3 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MS0 L=0.5 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 -30 0 1 {name=l4 sig_type=std_logic lab=unit0}
 C {lab_pin.sym} 1120 420 0 0 {name=l5 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 270 0 0 {name=MU1 L=20 W=4.82 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 270 0 0 {name=MU1 L=20 W=6.48 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 220 2 0 {name=l6 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 270 0 0 {name=l7 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 420 0 0 {name=MS1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 390 0 1 {name=l8 sig_type=std_logic lab=unit1}
 C {lab_pin.sym} 1120 840 0 0 {name=l9 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 690 0 0 {name=MU2 L=20 W=12.26 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 690 0 0 {name=MU2 L=20 W=13.32 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 640 2 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 690 0 0 {name=l11 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 840 0 0 {name=MS2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 810 0 1 {name=l12 sig_type=std_logic lab=unit2}
 C {lab_pin.sym} 1120 1260 0 0 {name=l13 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1110 0 0 {name=MU3 L=20 W=24.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1110 0 0 {name=MU3 L=20 W=26.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1060 2 0 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 1110 0 0 {name=l15 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1260 0 0 {name=MS3 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 1230 0 1 {name=l16 sig_type=std_logic lab=unit3}
 C {lab_pin.sym} 1120 1680 0 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1530 0 0 {name=MU4 L=18.2 W=43.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 1530 0 0 {name=MU4 L=18.2 W=47.29 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 1480 2 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1160 1530 0 0 {name=l19 sig_type=std_logic lab=vpb}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 1680 0 0 {name=MS4 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1240 1650 0 1 {name=l20 sig_type=std_logic lab=unit4}
-T {W 1.88 L 20: as in cdc_trim} 1270 -190 0 0 0.16 0.16 {}
+T {W 2.21 L 20: as in cdc_trim} 1270 -190 0 0 0.16 0.16 {}
 T {W 0.5 L 0.5: as in cdc_trim} 1270 10 0 0 0.16 0.16 {}
-T {W 4.82 L 20: as in cdc_trim} 1270 230 0 0 0.16 0.16 {}
+T {W 6.48 L 20: as in cdc_trim} 1270 230 0 0 0.16 0.16 {}
 T {W 1 L 0.5: as in cdc_trim} 1270 430 0 0 0.16 0.16 {}
-T {W 12.26 L 20: as in cdc_trim} 1270 650 0 0 0.16 0.16 {}
+T {W 13.32 L 20: as in cdc_trim} 1270 650 0 0 0.16 0.16 {}
 T {W 2 L 0.5: as in cdc_trim} 1270 850 0 0 0.16 0.16 {}
-T {W 24 L 20: as in cdc_trim} 1270 1070 0 0 0.16 0.16 {}
+T {W 26.2 L 20: as in cdc_trim} 1270 1070 0 0 0.16 0.16 {}
 T {W 4 L 0.5: as in cdc_trim} 1270 1270 0 0 0.16 0.16 {}
-T {W 43.2 L 18.2: as in cdc_trim} 1270 1490 0 0 0.16 0.16 {}
+T {W 47.29 L 18.2: as in cdc_trim} 1270 1490 0 0 0.16 0.16 {}
 T {W 8 L 0.5: as in cdc_trim} 1270 1690 0 0 0.16 0.16 {}
 T {units and switches pinned at code 16} 1150 -760 0 0 0.3 0.3 {}
 T {bit 4 on, bits 0 to 3 off:
