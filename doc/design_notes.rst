@@ -121,12 +121,12 @@ A deck given ``.tran 20n`` with no maximum step is held to 20 ns steps over the 
 Trim steps spread by half an LSB at mid-scale
 ---------------------------------------------
 
-The first trim array added binary groups of 1, 2, 4, 8 and 16 mirror units, so the step from code 15 to 16 took 16 units against 15 others. The trim sweep (``make trim-sweep``, run on the first cut's binary array, ss_cold, 30 seeds) gave that step a sigma of 0.50 LSB, and one seed stepped by only 0.06 LSB. One W 0.56 L 10 unit spreads about 10% in the kit's mismatch model at ss, 0 C (17% by the hand figure from A_VT), and a binary step adds up 31 of them. The array is now thermometer-coded: a row and column decoder supplied from vdd turns on units 0 to code−1, so every step switches one unit and the trim is monotonic whatever the mismatch. The same sweep on the present schematics, with the mirrors written as separate units, gives a step sigma of 0.076 LSB from 15 to 16 and 0.114 LSB at most (25 to 26), a worst step of 1.37 LSB, and a residual at the best code of −0.31% to +0.28%, all 30 seeds in range (``make trim-sweep``, doc/results/trim_sweep.csv). Its first run on the thermometer array, before the mirrors were split into units, gave 0.093 LSB, 0.127 LSB, 1.36 LSB and −0.25% to +0.25%.
+The first trim array added binary groups of 1, 2, 4, 8 and 16 mirror units, so the step from code 15 to 16 took 16 units against 15 others. The trim sweep (``make trim-sweep``, run on the first cut's binary array, ss_cold, 30 seeds) gave that step a sigma of 0.50 LSB, and one seed stepped by only 0.06 LSB. One W 0.56 L 10 unit spreads about 10% in the kit's mismatch model at ss, 0 C (17% by the hand figure from A_VT), and a binary step adds up 31 of them. The array was then thermometer-coded: a row and column decoder supplied from vdd turned on units 0 to code−1, so every step switched one unit and the trim was monotonic whatever the mismatch. Its sweep gave a step sigma of 0.076 LSB from 15 to 16 and 0.114 LSB at most (25 to 26), a worst step of 1.37 LSB, and a residual at the best code of −0.31% to +0.28%, all 30 seeds in range (``make trim-sweep`` on the thermometer array with the mirrors as separate units). Its 31 units and switches and the decoder made about 190 devices an array, each of which the extracted core evaluates on its own (Extracted core too slow for the converter benches). The array is binary again, now with one large device a bit (Binary trim of five devices).
 
 Leak of 31 off switches
 -----------------------
 
-With one W 0.5 L 0.35 switch for each unit, the crossing bench read 11.4 pA of trim current at code 0 at ff_hot against the 12.5 pA row, where the five binary switches had read 0.92 pA (signoff sim of the crossing bench at ff_hot). Narrow short switches leak more for their width. The switches are now L 0.5, which reads 2.6 pA. The on drop stays 5 to 7 mV at ss_cold, and the step of bit 0 reads 0.9997 units there.
+With one W 0.5 L 0.35 switch for each unit, the crossing bench read 11.4 pA of trim current at code 0 at ff_hot against the 12.5 pA row, where the five binary switches had read 0.92 pA (signoff sim of the crossing bench at ff_hot). Narrow short switches leak more for their width. The switches are now L 0.5, which reads 2.6 pA. The on drop stays 5 to 7 mV at ss_cold, and the step of bit 0 reads 0.9997 units there. The binary array of five devices keeps L 0.5 with W 0.5 to 8 µm and reads 1.24 pA (signoff sim of the crossing bench at ff_hot, schematic).
 
 Start-up row blind to a dead bias
 ---------------------------------
@@ -291,7 +291,7 @@ The ratio decks forced the capacitor nets and the charge and sense lines through
 Fingered devices against separate units
 ---------------------------------------
 
-On the redrawn core, A's period on Cref read 63.7 µs at ss_cold and 50.6 µs at tt against 48.4 µs on the schematic at ss_cold (core bench, sign-off run of signoff/cdc_core.toml and signoff sim --schematic), while B over A still met its row. The ramp on Cref rose at 4,807 V/s against 6,266 V/s with vpb, vth and vcas equal to 0.1 mV (own transient of both decks at ss_cold), so the extracted mirror gave 23% less current from the same vpb. The bias's diode was one device of 160 fingers (W 89.6 µm, nf 160) and the schematic's mirror one of 144 fingers, but the drawing, like the extraction, has 144 separate units of W 0.56 µm. In the kit's model with ngspice's hsa mode, one unit of a fingered device carries more current than a lone device of the same size: at ss, 0 C and 0.45 V of gate drive, 0.394 nA a finger for nf 144, 0.361 nA for nf 2, and 0.329 nA for a lone unit, the same with mult 144 (own operating points). A mirror ratio between a fingered bias and drawn units was therefore off by 20%. The bias's two mirror devices (MP1, MP2), its start-up sense device (MS2) and the oscillator's mirror (MM) are now separate units written with mult, as the core draws them and as the bias must be drawn, so the schematic and the drawing carry the same ratio. A's period on the extracted core then read 52.4 µs at ss_cold and 50.6 µs at tt, against 47.6 µs and 45.8 µs on the schematic, and B over A +0.033% and +0.047% (sign-off run of signoff/cdc_core.toml, signoff sim --schematic). The 10% that remains is the wiring on Cref, 140 fF of which Magic counts 87 fF inside the MIM capacitor, and on the ramp lines.
+On the redrawn core, A's period on Cref read 63.7 µs at ss_cold and 50.6 µs at tt against 48.4 µs on the schematic at ss_cold (core bench, sign-off run of signoff/cdc_core.toml and signoff sim --schematic), while B over A still met its row. The ramp on Cref rose at 4,807 V/s against 6,266 V/s with vpb, vth and vcas equal to 0.1 mV (own transient of both decks at ss_cold), so the extracted mirror gave 23% less current from the same vpb. The bias's diode was one device of 160 fingers (W 89.6 µm, nf 160) and the schematic's mirror one of 144 fingers, but the drawing, like the extraction, has 144 separate units of W 0.56 µm. In the kit's model with ngspice's hsa mode, one unit of a fingered device carries more current than a lone device of the same size: at ss, 0 C and 0.45 V of gate drive, 0.394 nA a finger for nf 144, 0.361 nA for nf 2, and 0.329 nA for a lone unit, the same with mult 144 (own operating points). A mirror ratio between a fingered bias and drawn units was therefore off by 20%. The bias's two mirror devices (MP1, MP2), its start-up sense device (MS2) and the oscillator's mirror (MM) are now separate units written with mult, as the core draws them and as the bias must be drawn, so the schematic and the drawing carry the same ratio. A's period on the extracted core then read 52.4 µs at ss_cold and 50.6 µs at tt, against 47.6 µs and 45.8 µs on the schematic, and B over A +0.033% and +0.047% (sign-off run of signoff/cdc_core.toml, signoff sim --schematic). The 10% that remains is the wiring on Cref, 140 fF of which Magic counts 87 fF inside the MIM capacitor, and on the ramp lines. The mirror and the bias's MP1 and MP2 have since become four large devices each in one geometry (Wide mirror devices against a diode of narrow units); MS2 is still five units of W 0.56 L 10.
 
 Extracted core too slow for the converter benches
 --------------------------------------------------
@@ -374,4 +374,33 @@ The sign-off run of .ci/run with the model took 51 minutes on 8 cores and 279 mi
 Trim sweep table older than the mirrors
 ---------------------------------------
 
-doc/results/trim_sweep.csv was written at fe922aa, before the bias and oscillator mirrors were written as separate units (b054991), and the design note and the datasheet kept quoting it for the present schematics. Nothing reran the sweep when the mirrors changed, because it is a make target outside the sign-off. ``make trim-sweep`` was rerun on the present schematics and the table, this note's figures above and the datasheet's run 5 were replaced. The step sigma from 15 to 16 fell from 0.093 to 0.076 LSB and the residual widened from ±0.25% to −0.31% and +0.28%, still within the ±0.5% of trim_residual.
+doc/results/trim_sweep.csv was written at fe922aa, before the bias and oscillator mirrors were written as separate units (b054991), and the design note and the datasheet kept quoting it for the present schematics. Nothing reran the sweep when the mirrors changed, because it is a make target outside the sign-off. ``make trim-sweep`` was rerun on the present schematics and the table, this note's figures above and the datasheet's run 5 were replaced. The step sigma from 15 to 16 fell from 0.093 to 0.076 LSB and the residual widened from ±0.25% to −0.31% and +0.28%, still within the ±0.5% of trim_residual. Both tables belong to the thermometer array, which the binary array of five devices replaced, and ``make trim-sweep`` was rerun on it (Binary trim of five devices).
+
+Wide mirror devices against a diode of narrow units
+---------------------------------------------------
+
+Each oscillator's mirror was 144 separate units of W 0.56 L 10, which Magic extracts as 144 devices. Written as a few wide devices, the same W/L carries far less current than the units at the same gate voltage: against a diode of four W 28 L 10 devices at 20 nA, a W 0.56 L 10 device carried 2.45 times the current of a W 28 device for its W/L at tt, 1.80 times at ss_cold and 3.22 times at ff_hot, and the ratio falls steeply between W 1 and 7 µm (own operating points, schematic devices, no mismatch). The kit multiplies each corner's threshold shift by 0.992 + 0.056/W (W in µm), so a narrow device also moves more with the corner than a wide one. By these ratios, four W 20.16 L 10 devices against the bias's 160 units would carry about 7 nA at tt, and a different share at each corner. The bias's diode MP1 and its 1:1 mirror MP2 are now four devices each in the mirror's geometry (MM1 to MM4, W 32.4 L 6, 36 units each; MP1 and MP2, W 36 L 6, 40 units each), so the ratio no longer depends on the corner. A's charge current at code 16 reads 18.3 nA at tt, 14.1 nA at ss_cold and 28.3 nA at ff_hot, against 17.9, 14.5 and 26.8 nA on the former units (sweep deck without mismatch, ramp held at vdd/6, schematic).
+
+Binary trim of five devices
+---------------------------
+
+The trim is five pfet_01v8_lvt devices of 1, 2, 4, 8 and 16 units, each behind its own pfet_01v8 switch (W 0.5 to 8 µm, L 0.5, well on its own source) and an inverter chain from vdd, so B's array has 40 devices and A's pinned array 10. Two limits set the sizes. Every device sits on vpb, so its W/L is fixed by its current and its area grows with L squared. A 15 to 16 step of 0.25 LSB sigma at ss_cold needs about 28 µm² of gate a unit, which at the W/L of a mirror of four W 20.16 L 10 devices needs L near 22 µm, beyond the kit's long bin (8 to 20.2 µm). The corner shift of 0.992 + 0.056/W also moves the narrow low bits against the wide high ones: with a unit at W/L 0.07 in devices wider than 7 µm and the widths set at tt, the 15 to 16 step without mismatch read 1.00 LSB at tt, 1.59 LSB at ss_cold and 0.49 LSB at ff_hot (own operating points against an ideal 20 nA diode). A unit is therefore W/L 0.15 in wide devices, which widens the low bits, gives a unit about 60 µm² of wide device at L 20, and lengthens the mirror and diode in proportion. Over 250 random sets of the five devices at ss_cold, with bit 4 at L 17, the step sigma read 0.198 LSB (own operating points). The widths were set without mismatch at ss_cold, where the row lies.
+
+Scaling every width by the same factor did not scale every weight: bit 1 crossed from the kit's 3 to 5 µm bin into the 5 to 7 µm bin, and the 3 to 4 step read 1.17 LSB at tt. The currents of single bits also differed from the steps at the carries, by up to 0.09 LSB at 15 to 16 (sweep deck without mismatch at tt), so the widths were set from the steps of the sweep deck itself. Without mismatch, every step at ss_cold lies between 0.97 and 1.04 LSB and the 15 to 16 step reads 1.022 LSB, against 0.885 LSB at tt and 0.764 LSB at ff_hot (``make trim-sweep``, doc/results/trim_sweep.csv). The LSB is 0.616% of A's current at tt, so the range is −9.9% to +9.2%.
+
+Over seeds 1 to 30 at ss_cold the 15 to 16 step reads 1.120 LSB mean with a sigma of 0.203 LSB, 0.236 LSB root mean square about one LSB, the worst step is 1.50 LSB, every seed is monotonic and in range, and the residual at the best code is −0.256% to +0.298% (``make trim-sweep``). Seeds 31 to 90 of the same deck read 0.995 LSB mean and 0.184 LSB sigma (own run), so the high mean of the first 30 seeds is their draw. Bit 0 carries 1.054 mirror units at ff_hot with the bits driven from 1.6 V, and the five off switches leak 1.24 pA (signoff sim of the crossing bench at ff_hot, schematic). The trim bench over 30 seeds at ss_cold reads every pair in range, a residual of −0.294% to +0.310% and an untrimmed sigma of 2.20% (signoff sim of the trim bench, schematic).
+
+Code changes kick vpb
+---------------------
+
+The model bench's agreement row moved from +0.046% to +0.205% at tt (signoff sim of the agree bench, schematic), and with the thermometer arrays in place of the binary ones on the same mirrors it read +0.036%. The bench times A on 30 pF while B steps through codes 16, 0 and 31, and the fit of A then put its node at 7.0 fF against B's 9.8 fF. A change of B's code from 16 to 15 now moves A's charge current by +0.58% after 1 µs, +0.10% after 10 µs and about −0.03% for the next 300 µs, against 0.014% at most with the thermometer arrays, while B over A settles within 10 µs (own transient of bias, threshold and both oscillators with the ramps held at vdd/6, tt, schematic). The drain of an off bit's device rises to vdd, so each code change swings the drains of devices of up to 860 µm², which is the likely path into vpb. The ratio of the two currents, which calibration and the trim bench use, settles fast, and the row is still met. A switch on each bit that steers the current of an off bit to a node at isum's level would keep the drains still; it is not built, because it doubles the switches.
+
+Bias start-up with the larger gates on vpb
+------------------------------------------
+
+With the mirror and diode at L 8 (four W 43.2 and four W 48 devices), the gate area on vpb grew from about 3,800 µm² to about 9,100 µm² (sum of the device sizes), and bias_startup read 220 µs at ss_cold and 195 µs at tt against its 200 µs row (signoff sim of the startup bench, schematic). After the start-up pull-down releases, vpb recovers from its overshoot through the diode, and the time goes with the gate capacitance. The mirror and diode are now L 6 at the same W/L, about 7,000 µm² in all, and the row reads 167.8 µs at ss_cold and 147.0 µs at tt, with 14.6 and 18.0 nA in the diode (signoff sim of the startup bench, schematic). At L 5 it read 135 µs at ss_cold, but the shorter mirror raised the charge current at ff_hot by 9% over the former units, against 5% at L 6. The margin is smaller than the former 102.4 µs, and the extracted core, which added about 16% to the figure, has not been run on the new devices.
+
+Cascode gain against the summing node
+-------------------------------------
+
+On the drawn core, taking isum's wiring out of the extracted 30 pF deck at tt lowered B's ramp node from 56.2 to 44.8 fF, so isum's capacitance reached the ramp through the L 0.5 cascode (Design review, review of the drawn core). The cascode MC and its park copy MDUMP are now W 2 L 3 in two fingers, the same drain on chg. With chg forced from vth/2 to vth, isum moves by vth/2 divided by 134 at tt, 135 at ss_cold and 130 at ff_hot, against 19 at tt and 24 at ss_cold for L 0.5 (own DC sweeps of bias, threshold, oscillator and pinned trim, schematic). isum rises from 0.62 to 0.76 V at ss_cold, which leaves the mirror 0.14 V, and the charge current at vth + 0.1 V still lies within 0.061% of its value at vth/2 there, against 0.054% for L 0.5. On the schematic, B's node reads 9.79 fF at tt, 12.94 fF at ss_cold and 9.74 fF at ff_hot, against 11.93, 14.79 and 11.97 fF before, and ratio_5p reads −0.904%, −0.777% and −1.044%, ratio_30p −1.371%, −1.581% and −1.546% (signoff sim of the ratio and ratio_30p benches, schematic). node_capacitance still misses at ss_cold, where the comparator's sense device takes most of it.
