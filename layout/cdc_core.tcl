@@ -585,6 +585,7 @@ proc spans {row} {
     set spans [dict create]
     foreach s $::stubs($row) {
         lassign $s net x
+        if {$net in $::local} continue
         if {[info exists ::trunk($net)]} { dict lappend spans $net {*}$::trunk($net) }
         dict lappend spans $net $x
     }
@@ -600,6 +601,10 @@ proc spans {row} {
 # the bias lines, which a kick would carry into every oscillator, run farthest from the row between
 # the supplies, so that no switching line runs beside them
 set quiet {vpt vth vcas}
+
+# the ramp lines join their devices on second metal over the top of their row, clear of the channel
+# and the trunks, because every femtofarad on them counts in the oscillator's node
+set local {chg_a sns_a chg_b sns_b}
 
 proc assign_tracks {row} {
     set spans [spans $row]
@@ -706,6 +711,24 @@ proc render {row base} {
 }
 
 proc route {row base spans} {
+    # each ramp line runs just above the highest contact that its span covers
+    foreach s $::stubs($row) {
+        lassign $s net x
+        if {$net in $::local} { dict lappend ends $net $x }
+    }
+    if {[info exists ends]} {
+        dict for {net xs} $ends {
+            set left [tcl::mathfunc::min {*}$xs]
+            set right [tcl::mathfunc::max {*}$xs]
+            set top 0
+            foreach s $::stubs($row) {
+                lassign $s other x y
+                if {$x > $left - 0.5 && $x < $right + 0.5 && $y > $top} { set top $y }
+            }
+            set strap($net) [expr {$base + $top + 0.6}]
+            paint_box m2 [expr {$left - 0.15}] [expr {$strap($net) - 0.15}] [expr {$right + 0.15}] [expr {$strap($net) + 0.15}]
+        }
+    }
     foreach net [dict keys $spans] {
         lassign [dict get $spans $net] left right
         set y [track_y $row $net $base]
@@ -717,6 +740,10 @@ proc route {row base spans} {
     }
     foreach s [lsort -real -index 1 $::stubs($row)] {
         lassign $s net x y layer
+        if {$net in $::local} {
+            paint_box m2 [expr {$x - 0.1}] [expr {$y + $base}] [expr {$x + 0.1}] [expr {$strap($net) + 0.15}]
+            continue
+        }
         set bottom [track_y $row $net $base]
         set width [expr {$layer eq "m4" ? 0.4 : 0.2}]
         paint_box $layer [expr {$x - $width / 2}] $bottom [expr {$x + $width / 2}] [expr {$y + $base}]
