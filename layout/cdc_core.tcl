@@ -10,15 +10,13 @@ set trunk_pitch 1.0
 set well_gap 1.3        ;# between device wells, above the 1.27 um nwell spacing
 set like_gap -0.08      ;# devices of one type on one body: rings 0.45 um apart, wells merged
 
-# mirror and trim array
-set unit_w 0.56
-set unit_l 10
-set unit_pitch_x 11.0   ;# 10.58 um of diffusion plus room for the pads at both ends
-set unit_pitch_y 1.8
-set line_pitch 0.9      ;# drain lines over a column's gates
-set array_rows 10
-set array_columns 36
-set array_base 6.0      ;# first unit row, above the trim switches and the ring
+# mirror and trim devices
+set mirror_w 20.16      ;# 36 units of W 0.56 L 10
+set mirror_l 10
+set bit_w {1.12 2.24 4.48 8.96 17.92}
+set bit_l 20
+set switch_w {0.5 1 2 4 8}
+set switch_l 0.5
 
 # reference
 set cref_side 31.5
@@ -339,38 +337,21 @@ proc or_and {out pair single} {
     }
 }
 
-# row lines from bits 4 and 3, column lines from bits 2 to 0; unit k is on while the code exceeds k
-proc trim {side bits} {
-    block trim_$side [dict create vdd vdd vss vss vpb vpb isum isum_$side \
-        t0 [lindex $bits 0] t1 [lindex $bits 1] t2 [lindex $bits 2] t3 [lindex $bits 3] t4 [lindex $bits 4]]
+# bit buffers of b's trim, each an inverter pair supplied from vdd
+proc trim_logic {side bits} {
+    block trim_$side [dict create vdd vdd vss vss t0 [lindex $bits 0] t1 [lindex $bits 1] \
+        t2 [lindex $bits 2] t3 [lindex $bits 3] t4 [lindex $bits 4]]
     set ::gates {}
     foreach k {0 1 2 3 4} {
         inverter n$k t$k
         inverter b$k n$k
     }
-    nand r1 {n4 n3}
-    nor s1 {b3 b4}
-    nor r3 {n3 n4}
-    nand s3 {b4 b3}
-    nand c0 {n2 n1 n0}
-    nand c1 {n2 n1}
-    or_and c2 {n0 n1} n2
-    and_or c4 {n1 n0} n2
-    nor c5 {n1 n2}
-    nor c6 {n0 n1 n2}
-    foreach j {0 1 2 3 4 5 6} column {c0 c1 c2 b2 c4 c5 c6} {
-        nor g$j [list $column r1]
-        and_or g[expr {8 + $j}] [list r1 $column] b4
-        and_or g[expr {16 + $j}] [list b4 $column] r3
-        nand g[expr {24 + $j}] [list r3 $column]
-    }
     return $::gates
 }
-# a's switches are pinned at code 16: units 0 to 15 on, 16 to 30 off
+# a's switches are pinned at code 16
 proc switch_gate {side k} {
-    if {$side eq "a"} { return [expr {$k < 16 ? "vss" : "vdd"}] }
-    set line [expr {[dict exists {7 s1 15 n4 23 s3} $k] ? [dict get {7 s1 15 n4 23 s3} $k] : "g$k"}]
-    return trim_$side/$line
+    if {$side eq "a"} { return [expr {$k == 4 ? "vss" : "vdd"}] }
+    return n$k
 }
 
 # gates alternate pull-up and pull-down first, so that like devices meet; rows are filled up to limit
@@ -459,122 +440,26 @@ proc reset {node} {
     return $::items
 }
 
-# mirror and trim units share one array. Every net takes places in pairs turned through 180 degrees
-# about the centre, and b's places mirror a's about the axis, so each centroid is the array's centre.
-# Trim pair j holds units 2j and 2j+1 in its own column; unit 30 of both sides shares the last one.
-proc unit_plan {} {
-    set rows $::array_rows
-    set columns $::array_columns
-    set plan {}
-    for {set r 0} {$r < $rows / 2} {incr r} {
-        for {set c 0} {$c < $columns / 2} {incr c} {
-            set kind [expr {($r + $c) % 2 ? "B A B A" : "A B A B"}]
-            if {$c == 0 && $r % 4 == 0} { set kind {dummy dummy dummy dummy} }
-            set j [expr {$columns / 2 - 1 - $c}]
-            if {$j < 16 && $r == (2 * $j) % 5} {
-                set kind [list a[expr {2 * $j}] b[expr {2 * $j}] a[expr {2 * $j + 1}] b[expr {2 * $j + 1}]]
-                if {$j == 15} { set kind {a30 b30 dummy dummy} }
-            }
-            # places: the quarter's own, its mirror, its turn through 180 degrees, and the turn's mirror
-            foreach label $kind place [list $r,$c $r,[expr {$columns - 1 - $c}] \
-                    [expr {$rows - 1 - $r}],[expr {$columns - 1 - $c}] [expr {$rows - 1 - $r}],$c] {
-                dict set plan $place $label
-            }
-        }
-    }
-    return $plan
+# the mirrors form a cross-quad over two rows: a at (-3, top), (1, top), (-1, bottom) and (3, bottom)
+# in device places, b at the mirror places, so both centroids are the quad's centre; a dummy ends each row
+proc mirror_half {sides} {
+    block mirror [dict create vdd vdd vpb vpb isum_a isum_a isum_b isum_b]
+    mos pfet_01v8_lvt $::mirror_w $::mirror_l 1 vdd vdd vdd vdd
+    foreach side $sides { mos pfet_01v8_lvt $::mirror_w $::mirror_l 1 isum_$side vpb vdd vdd }
+    return $::items
 }
 
-proc unit_net {label} {
-    switch -glob $label {
-        A { return isum_a }
-        B { return isum_b }
-        dummy { return vdd }
-        default { return trim_[string index $label 0]/u[string range $label 1 end] }
+# trim bits between the two mirror rows, bit 4 nearest the axis, and their switches outside them,
+# each switch in its own well on its bit's node
+proc trim_half {side} {
+    block trim_$side [dict create vdd vdd vss vss vpb vpb isum isum_$side]
+    foreach k {0 1 2 3 4} {
+        mos pfet_01v8 [lindex $::switch_w $k] $::switch_l 1 isum [switch_gate $side $k] u$k u$k
     }
-}
-
-# one column: vdd on the source strips, vpb over the gates and one line per drain net over the gate,
-# reached by a first-metal run from the drain; a column's trim units have their switches below the ring
-proc unit_column {labels} {
-    set cell [generator pfet_01v8_lvt w $::unit_w l $::unit_l nf 1 guard 0]
-    set half [expr {($::unit_l + 0.29) / 2}]
-    set x [expr {$::unit_pitch_x / 2}]
-    set top [expr {$::array_base + ($::array_rows - 1) * $::unit_pitch_y}]
-    set drains {}
-    set trim {}
-    set gates {}
-    foreach label $labels r [lsearch -all $labels *] {
-        set y [expr {$::array_base + $r * $::unit_pitch_y}]
-        record instance $cell $x $y
-        cut via1 [expr {$x - $half}] $y
-        if {$label eq "dummy"} {
-            # gate and drain tied to the source
-            shape m1 [expr {$x - $half - 0.115}] $y [expr {$x - $half + 0.25}] [expr {$y + 0.715}]
-            shape m1 [expr {$x + $half - 0.25}] $y [expr {$x + $half + 0.115}] [expr {$y + 0.715}]
-            continue
-        }
-        cut via1 [expr {$x - 4.5}] [expr {$y + 0.6}]
-        lappend gates [expr {$y + 0.6}]
-        set drain [unit_net $label]
-        if {$drain ni $drains} { lappend drains $drain }
-        set reach($drain) $y
-        set line [expr {$x + $half - $::line_pitch * [lsearch $drains $drain]}]
-        shape m1 [expr {$x + $half}] [expr {$y - 0.1}] $line [expr {$y + 0.1}]
-        cut via1 $line $y
-        if {$label ni {A B}} { lappend trim $label }
+    foreach k {0 1 2 3 4} {
+        mos pfet_01v8_lvt [lindex $::bit_w $k] $::bit_l 1 u$k vpb vdd vdd
     }
-    stub vdd [expr {$x - $half}] $top
-    foreach drain $drains k [lsearch -all $drains *] { stub $drain [expr {$x + $half - $::line_pitch * $k}] $reach($drain) }
-
-    # vpb leaves over the top of the array, away from the drain tracks below it
-    if {$gates ne {}} {
-        shape m2 [expr {$x - 4.6}] [lindex $gates 0] [expr {$x - 4.4}] [expr {$top + 1.0}]
-        cut via2 [expr {$x - 4.5}] [expr {$top + 1.0}]
-        shape m3 0 [expr {$top + 0.8}] $::unit_pitch_x [expr {$top + 1.2}]
-    }
-
-    # the ring's bottom side meets every source line
-    cut via1 [expr {$x - $half}] [expr {$::array_base - 1.4}]
-
-    # switches stand between the vpb line and the drain lines, wells 1.3 um apart
-    foreach label $trim centre [lrange {-3.055 0.745} 0 [llength $trim]-1] {
-        set side [string index $label 0]
-        set node trim_$side/u[string range $label 1 end]
-        set cell [generator pfet_01v8 w 0.5 l 0.5 nf 1 viagb 100]
-        lassign [frame $cell] xlo
-        draw_fingers [expr {$x + $centre + $xlo - 0.265}] pfet_01v8 0.5 0.5 [list $node isum_$side] \
-            [list [switch_gate $side [string range $label 1 end]]] $node
-    }
-    return $::unit_pitch_x
-}
-
-# columns in b's half are drawn mirrored, with a dummy column at each end and an n-tap ring on vdd
-proc unit_array {} {
-    set plan [unit_plan]
-    set columns [expr {$::array_columns + 2}]
-    for {set column 0} {$column < $columns} {incr column} {
-        set labels {}
-        for {set r 0} {$r < $::array_rows} {incr r} {
-            set label dummy
-            if {$column > 0 && $column < $columns - 1} { set label [dict get $plan $r,[expr {$column - 1}]] }
-            lappend labels $label
-        }
-        set width [unit_column $labels]
-        set x [expr {($column - $columns / 2) * $width}]
-        if {$column < $columns / 2} { commit $x 0 } else { commit [expr {$x + $width}] 1 }
-    }
-
-    set right [expr {$columns / 2 * $::unit_pitch_x + 2.0}]
-    set bottom [expr {$::array_base - 2.0}]
-    set upper [expr {$::array_base + ($::array_rows - 1) * $::unit_pitch_y + 2.0}]
-    record ring {nsc nsd} [expr {0.6 - $right}] [expr {$bottom + 0.6}] [expr {$right - 0.6}] [expr {$upper - 0.6}]
-    shape viali [expr {1.2 - $right}] [expr {$bottom + 0.515}] [expr {$right - 1.2}] [expr {$bottom + 0.685}]
-    shape m1 [expr {1.14 - $right}] [expr {$bottom + 0.485}] [expr {$right - 1.14}] [expr {$bottom + 0.715}]
-    shape nwell [expr {-$right}] $bottom $right $upper
-    record label vpb 0 [expr {$upper - 1.0}] metal3
-    grow $upper
-    commit 0 0
+    return $::items
 }
 
 # channels: one third-metal track per net below each row; a and b's nets share a track where their
@@ -600,7 +485,7 @@ proc spans {row} {
 
 # the bias lines, which a kick would carry into every oscillator, run farthest from the row between
 # the supplies, so that no switching line runs beside them
-set quiet {vpt vth vcas}
+set quiet {vpb vpt vth vcas}
 
 # the ramp lines join their devices on second metal over the top of their row, clear of the channel
 # and the trunks, because every femtofarad on them counts in the oscillator's node
@@ -787,21 +672,21 @@ proc place_trunk {net wanted mirrored} {
     error "no room for the trunk of $net"
 }
 
-# floorplan, top to bottom: trim logic, the unit array with the trim switches, both oscillators with
+# floorplan, top to bottom: b's bit buffers, the mirror quad with the trim bits between its rows, both oscillators with
 # their comparators, swap gates and charge paths towards the axis, the selects and reset gating
 # around cref, and the two reset paths
 
 load cdc_core
 
-# only b has a decoder; a's trim switches are tied to the rails
-logic_rows {} [trim b {t0 t1 t2 t3 t4}] \
-    [expr {($array_columns / 2 + 1) * $unit_pitch_x + 2.0}]
+# only b's trim bits need buffers; a's switches are tied to the rails
+logic_rows {} [trim_logic b {t0 t1 t2 t3 t4}] 200
 
-start_row array
-unit_array
-
-# vdd runs between the two mirror outputs, which an enable swings by half the supply
-set first(array) {isum_a vdd isum_b}
+start_row mirror_top
+place_pair [mirror_half {a b}] [mirror_half {b a}] [expr {$well_gap / 2}]
+start_row trim
+place_pair [trim_half a] [trim_half b] [expr {$well_gap / 2}]
+start_row mirror_bottom
+place_pair [mirror_half {b a}] [mirror_half {a b}] [expr {$well_gap / 2}]
 
 start_row oscillators
 place_pair [oscillator a] [oscillator b] [expr {$well_gap / 2}]
