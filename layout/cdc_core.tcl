@@ -11,10 +11,10 @@ set well_gap 1.3        ;# between device wells, above the 1.27 um nwell spacing
 set like_gap -0.08      ;# devices of one type on one body: rings 0.45 um apart, wells merged
 
 # mirror and trim devices
-set mirror_w 20.16      ;# 36 units of W 0.56 L 10
-set mirror_l 10
-set bit_w {1.12 2.24 4.48 8.96 17.92}
-set bit_l 20
+set mirror_w 43.2
+set mirror_l 8
+set bit_w {1.88 4.82 12.26 24.0 43.2}
+set bit_l {20 20 20 20 18.2}
 set switch_w {0.5 1 2 4 8}
 set switch_l 0.5
 
@@ -286,9 +286,9 @@ proc oscillator {side} {
 
     # charge path, and the park path that carries the mirror current while the oscillator is off
     mos pfet_01v8_lvt 1 0.35 1 feed disable isum vdd
-    mos pfet_01v8_lvt 2 0.5 2 chg vcas feed vdd
+    mos pfet_01v8_lvt 2 3 2 chg vcas feed vdd
     mos pfet_01v8_lvt 1 0.35 1 park enable isum vdd
-    mos pfet_01v8_lvt 2 0.5 2 vss vcas park vdd
+    mos pfet_01v8_lvt 2 3 2 vss vcas park vdd
     return $::items
 }
 
@@ -337,7 +337,7 @@ proc or_and {out pair single} {
     }
 }
 
-# bit buffers of b's trim, each an inverter pair supplied from vdd
+# bit buffers of b's trim, three inverters supplied from vdd
 proc trim_logic {side bits} {
     block trim_$side [dict create vdd vdd vss vss t0 [lindex $bits 0] t1 [lindex $bits 1] \
         t2 [lindex $bits 2] t3 [lindex $bits 3] t4 [lindex $bits 4]]
@@ -345,13 +345,14 @@ proc trim_logic {side bits} {
     foreach k {0 1 2 3 4} {
         inverter n$k t$k
         inverter b$k n$k
+        inverter g$k b$k
     }
     return $::gates
 }
 # a's switches are pinned at code 16
 proc switch_gate {side k} {
     if {$side eq "a"} { return [expr {$k == 4 ? "vss" : "vdd"}] }
-    return n$k
+    return g$k
 }
 
 # gates alternate pull-up and pull-down first, so that like devices meet; rows are filled up to limit
@@ -457,7 +458,7 @@ proc trim_half {side} {
         mos pfet_01v8 [lindex $::switch_w $k] $::switch_l 1 isum [switch_gate $side $k] u$k u$k
     }
     foreach k {0 1 2 3 4} {
-        mos pfet_01v8_lvt [lindex $::bit_w $k] $::bit_l 1 u$k vpb vdd vdd
+        mos pfet_01v8_lvt [lindex $::bit_w $k] [lindex $::bit_l $k] 1 u$k vpb vdd vdd
     }
     return $::items
 }

@@ -13,7 +13,11 @@ $(EXTRACTED_BUILD)/trim-ss_cold.line: SIM_JOBS = 4
 RUNS ?= $(foreach corner,tt ss_cold ff_hot,ratio-$(corner) ratio_2p-$(corner) ratio_30p-$(corner) convert-$(corner) startup-$(corner)) \
   power-tt supply-tt trim-ss_cold
 
-.PHONY: extracted built
+# the ratio decks alone, for the drawn node
+RATIO_RUNS := $(foreach corner,tt ss_cold ff_hot,ratio-$(corner) ratio_30p-$(corner))
+RATIO_RESULT := doc/results/extracted_ratios.txt
+
+.PHONY: extracted ratios built
 
 extracted: $(RUNS:%=$(EXTRACTED_BUILD)/%.line)
 	{ echo "# written by tb/extracted.mk (make -f tb/extracted.mk extracted): signoff sim benches/extracted.toml,"; \
@@ -34,3 +38,11 @@ $(EXTRACTED_BUILD)/%.line: | built
 	  > $(EXTRACTED_BUILD)/$*.log 2>&1; \
 	[ $$? -le 1 ] || { tail -20 $(EXTRACTED_BUILD)/$*.log; exit 1; }; \
 	grep -E "^$$bench $$corner: |^row |^Not a sign-off" $(EXTRACTED_BUILD)/$*.log > $@ || { tail -20 $(EXTRACTED_BUILD)/$*.log; exit 1; }
+
+ratios: $(RATIO_RUNS:%=$(EXTRACTED_BUILD)/%.line)
+	{ echo "# written by tb/extracted.mk (make -f tb/extracted.mk ratios): signoff sim benches/extracted.toml,"; \
+	  echo "# the drawn core extracted with capacitance only, bias, threshold and level shifters from their schematics;"; \
+	  echo "# runs: $(RATIO_RUNS)"; \
+	  echo "# extracted cdc_core: $$(grep -c '^[XM]' $(EXTRACTED_BUILD)/ratio-tt/cells/cdc_core/flat.spice) devices, $$(grep -c '^C' $(EXTRACTED_BUILD)/ratio-tt/cells/cdc_core/flat.spice) capacitors"; \
+	  cat $^; } > $(RATIO_RESULT)
+	cat $(RATIO_RESULT)
