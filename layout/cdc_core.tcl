@@ -11,9 +11,9 @@ set well_gap 1.3        ;# between device wells, above the 1.27 um nwell spacing
 set like_gap -0.08      ;# devices of one type on one body: rings 0.45 um apart, wells merged
 
 # mirror and trim devices
-set mirror_w 43.2
-set mirror_l 8
-set bit_w {1.88 4.82 12.26 24.0 43.2}
+set mirror_w 32.4
+set mirror_l 6
+set bit_w {2.21 6.48 13.32 26.2 47.29}
 set bit_l {20 20 20 20 18.2}
 set switch_w {0.5 1 2 4 8}
 set switch_l 0.5
@@ -471,7 +471,7 @@ proc spans {row} {
     set spans [dict create]
     foreach s $::stubs($row) {
         lassign $s net x
-        if {$net in $::local} continue
+        if {$net ni $::globals} continue
         if {[info exists ::trunk($net)]} { dict lappend spans $net {*}$::trunk($net) }
         dict lappend spans $net $x
     }
@@ -488,9 +488,104 @@ proc spans {row} {
 # the supplies, so that no switching line runs beside them
 set quiet {vpb vpt vth vcas}
 
-# the ramp lines join their devices on second metal over the top of their row, clear of the channel
-# and the trunks, because every femtofarad on them counts in the oscillator's node
-set local {chg_a sns_a chg_b sns_b}
+# a net of one row runs on a third-metal track inside the row, at the height of its own contacts where
+# that is free, so that the slow nodes of the oscillators (ramp lines, comparator output, timer and
+# delay nodes) get short wires; the ramp lines are placed first
+set first_inside {chg_a sns_a}
+
+proc span_of {xs} {
+    set left [tcl::mathfunc::min {*}$xs]
+    set right [tcl::mathfunc::max {*}$xs]
+    set short [expr {max(0, 0.4 - ($right - $left)) / 2}]
+    list [expr {$left - $short}] [expr {$right + $short}]
+}
+
+proc level_free {level spans placed} {
+    foreach span $spans {
+        lassign $span left right
+        foreach track $placed {
+            lassign $track y a b
+            if {$left < $b + 1.0 && $right > $a - 1.0 && abs($level - $y) < $::track_pitch - 1e-6} { return 0 }
+        }
+    }
+    return 1
+}
+
+# second-metal room: the pads at the level and the runs to it keep clear of every other net's run,
+# pad and contact within 0.5 um, a run of a net inside the row being known once its level is
+proc runs_free {row level group} {
+    foreach s $::stubs($row) {
+        lassign $s net x y
+        if {$net ni $group} continue
+        set low [expr {min($y, $level) - 0.35}]
+        set high [expr {max($y, $level) + 0.35}]
+        foreach other $::stubs($row) {
+            lassign $other any u v
+            if {$any in $group || abs($u - $x) >= 0.5} continue
+            if {$any in $::globals} {
+                set range [list -1e9 $v]
+            } elseif {[dict exists $::inside($row) $any]} {
+                set to [lindex [dict get $::inside($row) $any] 0]
+                set range [list [expr {min($v, $to)}] [expr {max($v, $to)}]]
+            } else {
+                set range [list $v $v]
+            }
+            if {[lindex $range 0] < $high && [lindex $range 1] > $low} { return 0 }
+        }
+    }
+    return 1
+}
+
+proc assign_inside {row} {
+    set xs [dict create]
+    set ys [dict create]
+    foreach s $::stubs($row) {
+        lassign $s net x y
+        if {$net in $::globals} continue
+        dict lappend xs $net $x
+        dict lappend ys $net $y
+    }
+    set order {}
+    dict for {net list} $xs {
+        lassign [span_of $list] left right
+        set rank [expr {$net in $::first_inside || [twin $net] in $::first_inside ? 0 : 1}]
+        lappend order [list $net $rank [expr {$right - $left}]]
+    }
+    set placed {}
+    set ::inside($row) {}
+    set above [expr {$::height($row) + 1.6}]
+    foreach entry [lsort -integer -index 1 [lsort -real -index 2 $order]] {
+        set net [lindex $entry 0]
+        if {[dict exists $::inside($row) $net]} continue
+        set group [list $net]
+        set other [twin $net]
+        if {$other ne $net && [dict exists $xs $other]} { lappend group $other }
+
+        # start from the middle of the net's contacts, or above the row where a capacitor is in the way
+        set spans [lmap member $group { span_of [dict get $xs $member] }]
+        set heights [lsort -real [dict get $ys $net]]
+        set wanted [lindex $heights [expr {[llength $heights] / 2}]]
+        set low 0.6
+        foreach span $spans {
+            lassign $span left right
+            foreach range $::keepout($row) {
+                if {$left < [lindex $range 1] + 0.5 && $right > [lindex $range 0] - 0.5} { set low $above }
+            }
+        }
+        set wanted [expr {max($low, $wanted)}]
+        for {set step 0} {$step < 400} {incr step} {
+            set level [expr {$wanted + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * $::track_pitch}]
+            if {$level >= $low && [level_free $level $spans $placed] && [runs_free $row $level $group]} break
+        }
+        foreach member $group span $spans {
+            lappend placed [list $level {*}$span]
+            dict set ::inside($row) $member [list $level {*}$span]
+        }
+    }
+    set top $::height($row)
+    foreach track $placed { set top [expr {max($top, [lindex $track 0] + 0.2)}] }
+    return $top
+}
 
 proc assign_tracks {row} {
     set spans [spans $row]
@@ -597,23 +692,10 @@ proc render {row base} {
 }
 
 proc route {row base spans} {
-    # each ramp line runs just above the highest contact that its span covers
-    foreach s $::stubs($row) {
-        lassign $s net x
-        if {$net in $::local} { dict lappend ends $net $x }
-    }
-    if {[info exists ends]} {
-        dict for {net xs} $ends {
-            set left [tcl::mathfunc::min {*}$xs]
-            set right [tcl::mathfunc::max {*}$xs]
-            set top 0
-            foreach s $::stubs($row) {
-                lassign $s other x y
-                if {$x > $left - 0.5 && $x < $right + 0.5 && $y > $top} { set top $y }
-            }
-            set strap($net) [expr {$base + $top + 0.6}]
-            paint_box m2 [expr {$left - 0.15}] [expr {$strap($net) - 0.15}] [expr {$right + 0.15}] [expr {$strap($net) + 0.15}]
-        }
+    dict for {net track} $::inside($row) {
+        lassign $track level left right
+        set y [expr {$base + $level}]
+        paint_box m3 [expr {$left - 0.2}] [expr {$y - 0.2}] [expr {$right + 0.2}] [expr {$y + 0.2}]
     }
     foreach net [dict keys $spans] {
         lassign [dict get $spans $net] left right
@@ -626,8 +708,16 @@ proc route {row base spans} {
     }
     foreach s [lsort -real -index 1 $::stubs($row)] {
         lassign $s net x y layer
-        if {$net in $::local} {
-            paint_box m2 [expr {$x - 0.1}] [expr {$y + $base}] [expr {$x + 0.1}] [expr {$strap($net) + 0.15}]
+        if {[dict exists $::inside($row) $net]} {
+            set top [expr {$base + [lindex [dict get $::inside($row) $net] 0]}]
+            # a short run is as wide as its pads, which would otherwise leave a notch between them
+            set width [expr {$layer eq "m4" || abs($top - $y - $base) < 0.8 ? 0.4 : 0.2}]
+            paint_box $layer [expr {$x - $width / 2}] [expr {$y + $base}] [expr {$x + $width / 2}] $top
+            paint_cut [expr {$layer eq "m4" ? "via3" : "via2"}] $x $top
+            if {[info exists inside_last($net,$layer)] && $x - $inside_last($net,$layer) < 0.7} {
+                paint_box $layer $inside_last($net,$layer) [expr {$top - 0.2}] $x [expr {$top + 0.2}]
+            }
+            set inside_last($net,$layer) $x
             continue
         }
         set bottom [track_y $row $net $base]
@@ -746,9 +836,10 @@ foreach item [lsort -real -index 1 $order] {
 set base 0
 foreach row [lreverse $rows] {
     set spans($row) [assign_tracks $row]
+    set top [assign_inside $row]
     set base [expr {$base + 1.0 + $tracks($row) * $track_pitch + 0.6}]
     set bases($row) $base
-    set base [expr {$base + $height($row) + 2.0}]
+    set base [expr {$base + $top + 2.0}]
 }
 
 load cdc_core
