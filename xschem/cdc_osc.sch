@@ -221,12 +221,8 @@ N 1720 -130 1720 -110 {lab=tail}
 N 1720 -110 1720 -90 {lab=tail}
 N 2120 -130 2120 -110 {lab=tail}
 N 2120 -110 2120 -90 {lab=tail}
-N 1720 -60 1760 -60 {lab=tail}
-N 1760 -110 1760 -60 {lab=tail}
-N 1720 -110 1760 -110 {lab=tail}
-N 2080 -60 2120 -60 {lab=tail}
-N 2080 -110 2080 -60 {lab=tail}
-N 2080 -110 2120 -110 {lab=tail}
+N 1720 -60 1760 -60 {lab=well_sns}
+N 2080 -60 2120 -60 {lab=well_vth}
 N 1720 -30 1720 0 {lab=mirror}
 N 1720 0 1720 30 {lab=mirror}
 N 1720 0 1800 0 {lab=mirror}
@@ -291,6 +287,24 @@ N 5220 0 5480 0 {lab=stretched_n}
 N 5480 -60 5480 0 {lab=stretched_n}
 N 5480 0 5480 60 {lab=stretched_n}
 N 5520 -150 5520 -90 {lab=out_stack}
+N 1720 200 1720 220 {lab=vdd}
+N 1720 250 1740 250 {lab=vdd}
+N 1740 220 1740 250 {lab=vdd}
+N 1720 220 1740 220 {lab=vdd}
+N 1720 280 1720 320 {lab=well_sns}
+N 1720 350 1740 350 {lab=well_sns}
+N 1740 320 1740 350 {lab=well_sns}
+N 1720 320 1740 320 {lab=well_sns}
+N 1740 320 1780 320 {lab=well_sns}
+N 2120 200 2120 220 {lab=vdd}
+N 2100 250 2120 250 {lab=vdd}
+N 2100 220 2100 250 {lab=vdd}
+N 2100 220 2120 220 {lab=vdd}
+N 2120 280 2120 320 {lab=well_vth}
+N 2100 350 2120 350 {lab=well_vth}
+N 2100 320 2100 350 {lab=well_vth}
+N 2100 320 2120 320 {lab=well_vth}
+N 2060 320 2100 320 {lab=well_vth}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=vpb}
@@ -310,9 +324,9 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 460 60 0 0 {name=MEN4 L=0.35 W=0.42 nf=1 mult
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1050 -200 0 0 {name=MM L=10 W=0.56 nf=1 mult=144 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 -60 0 1 {name=MS L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1340 60 0 1 {name=MC L=0.5 W=2 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=MT L=1 W=24 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -60 0 1 {name=MI1 L=1.4 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -60 0 0 {name=MI2 L=1.4 W=14 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1800 -200 0 0 {name=MT L=2 W=96 nf=48 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 -60 0 1 {name=MI1 L=0.7 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -60 0 0 {name=MI2 L=0.7 W=28 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1740 60 0 1 {name=MN1 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2100 60 0 0 {name=MN2 L=0.5 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -60 0 0 {name=MD1 L=1 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -382,17 +396,20 @@ C {lab_pin.sym} 1300 20 2 0 {name=l10 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 760 60 0 0 {name=l11 sig_type=std_logic lab=vcas}
 C {lab_pin.sym} 820 110 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 60 2 0 {name=l13 sig_type=std_logic lab=vcas}
-T {24 fingers of the vpt
-unit: 1.2 ua, vdsat under
-0.1 v} 1925 -228 0 0 0.16 0.16 {}
+T {48 fingers w 2 l 2: the
+current of 24 vpt units,
+with the output resistance
+and headroom of the trip
+at 0.9 v} 1925 -228 0 0 0.16 0.16 {}
 T {sns on the diode side
-carries the tail, so its
-source follows the ramp
-and its gate charge hardly
-moves} 1825 -88 0 0 0.16 0.16 {}
+carries the tail; its well
+follows sns through MF2,
+so its gate charge hardly
+moves as the pair steers} 1480 -235 0 0 0.16 0.16 {}
 T {vth on the output side, w
-14 l 1.4: 19.6 um2, 3.1 mv
-offset sigma} 2255 -88 0 0 0.16 0.16 {}
+28 l 0.7 in 7 um fingers:
+19.6 um2, w/l 40 for a low
+vsg at 0.9 v, ss, 0 c} 2255 -88 0 0 0.16 0.16 {}
 T {lvt w/l 64: low diode
 voltage, so MI2 leaves
 triode early in the ramp,
@@ -479,3 +496,28 @@ C {lab_pin.sym} 5520 110 2 0 {name=l45 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5520 -230 2 0 {name=l46 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5540 -100 2 0 {name=l47 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 5700 110 2 0 {name=l48 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 250 0 0 {name=MFT2 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 350 0 0 {name=MF2 L=3.1 W=6.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 250 0 1 {name=MFT1 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2140 350 0 1 {name=MF1 L=3.1 W=6.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1760 -60 2 0 {name=l49 sig_type=std_logic lab=well_sns}
+C {lab_pin.sym} 2080 -60 0 0 {name=l50 sig_type=std_logic lab=well_vth}
+C {lab_pin.sym} 1720 200 2 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1680 250 0 0 {name=l52 sig_type=std_logic lab=vpt}
+C {lab_pin.sym} 1680 350 0 0 {name=l53 sig_type=std_logic lab=sns}
+C {lab_pin.sym} 1720 380 2 0 {name=l54 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 200 2 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2160 250 2 0 {name=l56 sig_type=std_logic lab=vpt}
+C {lab_pin.sym} 2160 350 2 0 {name=l57 sig_type=std_logic lab=vth}
+C {lab_pin.sym} 2120 380 2 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1780 320 2 0 {name=l59 sig_type=std_logic lab=well_sns}
+C {lab_pin.sym} 2060 320 0 0 {name=l60 sig_type=std_logic lab=well_vth}
+T {four tail fingers, 100 na:
+the well settles within the
+reset} 1800 228 0 0 0.16 0.16 {}
+T {follower of sns for MI2's
+well, drawn as large as
+the pair for offset} 1800 338 0 0 0.16 0.16 {}
+T {as MFT2} 2230 238 0 0 0.16 0.16 {}
+T {as MF2, on vth for MI1's
+well} 2230 338 0 0 0.16 0.16 {}
