@@ -270,10 +270,17 @@ proc oscillator {side} {
     mos pfet_01v8_lvt 1 1 1 decision_n vpt vdd vdd
     mos nfet_01v8_lvt 8 0.5 2 decision_n decision vss vss
 
-    # comparator: tail, then both pairs interdigitated abba on shared source strips
-    mos pfet_01v8_lvt 24 1 24 tail vpt vdd vdd
+    # comparator: tail, the threshold side's well follower, the loads, then the pair with each side
+    # in its own well, the threshold side split about the sense side, and the sense side's follower
+    mos pfet_01v8_lvt 96 2 48 tail vpt vdd vdd
+    mos pfet_01v8_lvt 8 2 4 well_vth vpt vdd vdd
+    mos pfet_01v8_lvt 6.2 3.1 1 vss vth well_vth well_vth
     fingers nfet_01v8_lvt 8 0.5 {vss mirror vss decision vss decision vss mirror vss} [lrepeat 8 mirror] vss
-    fingers pfet_01v8_lvt 7 1.4 {decision tail mirror tail decision} {vth sns sns vth} tail
+    fingers pfet_01v8_lvt 7 0.7 {decision tail decision} {vth vth} well_vth
+    fingers pfet_01v8_lvt 7 0.7 {mirror tail mirror tail mirror} {sns sns sns sns} well_sns
+    fingers pfet_01v8_lvt 7 0.7 {decision tail decision} {vth vth} well_vth
+    mos pfet_01v8_lvt 6.2 3.1 1 vss sns well_sns well_sns
+    mos pfet_01v8_lvt 8 2 4 well_sns vpt vdd vdd
 
     # the swap matrix's gates of this oscillator's lines stand between its comparator and its
     # charge path, so that the sense and charge lines are a few micrometres long and the wire to
