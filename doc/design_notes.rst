@@ -168,6 +168,82 @@ Smaller comparator stages tried for the node capacitance
 
 A decision device of W 2 µm L 0.35 µm in place of W 8 µm L 0.5 µm moved the detector's trip above the comparator's balance, and the delay at ss_cold rose from 277 ns to 588 ns (1.2% of Tref, against the 0.8% row). An input pair of W 7 µm L 2.8 µm at the same area raised the charge that the sense line takes, and 30 pF read -2.27% at ss_cold. A pair of W 10 µm L 1.4 µm took 6.6 fF less on the sense line but moved 30 pF only from -1.69% to -1.65% at ss_cold, with an offset sigma of 3.7 mV in place of 3.1 mV (own runs of the ratio and comparator decks). The comparator keeps its sizes. At ss_cold the pair's common source rises to within 80 mV of vdd near the trip, so the tail leaves saturation and the sense device's gate charge is no longer carried by its source.
 
+Comparator wells on followers
+-----------------------------
+
+At 0.9 V the node capacitance missed at ss_cold (14.79 fF against 12 fF) and read 23.24 fF at ff, 0.9 V, 70 C (ff_low_supply), while 30 pF read -2.57% there (signoff sim of ratio_30p, schematic). With the sense device's gate driven from a copy of sns in an own run of the same deck, so that the comparator draws no charge from the ramp, the node read 6.52 fF at ss_cold and 8.09 fF at ff_low_supply. The charge path, the swap gates and the lines therefore leave the comparator 5.5 fF and 3.9 fF. An own deck of the comparator alone, with the bias and threshold blocks and a ramp of the 30 pF slope on sns, drew 8.2 fF and 15.1 fF between 20% and 80% of vth at the same corners, within 0.1 fF of the difference.
+
+In weak inversion the sense device's gate charge depends on its gate-to-well voltage alone. With the well on the common source that voltage is the device's Vsg, and three things move it during the ramp:
+
+* the pair steers the tail current as sns nears vth. The kit's lvt pfet has a gm/Id of only 18 to 25 per volt at 0 C, so at 0.9 V the steering begins near 80% of vth;
+* the tail current falls as the common source rises. 24 fingers of W 1 µm L 1 µm carried 14% more at 0.3 V of Vsd than at 0.15 V at ss_cold, and at the trip the tail sat at 61 mV against a Vdsat of 53 mV and carried 0.51 µA in place of 0.79 µA at the start of the ramp (own deck);
+* at ff and 70 C the sense device runs in triode at the bottom of the ramp, because its source sits only Vsg above sns while its drain sits at the load's diode voltage.
+
+A wider pair lowers Vsg, which gives the tail its headroom at ss_cold but widens the triode region at ff. With an ideal tail and the pair's drains held at 50 mV, a pair of 19.6 µm² still drew 4.9 fF at ss_cold and 6.3 to 7.2 fF at ff_low_supply for every W/L from 10 to 60 (own deck). At the same gate area no sizing of the five-transistor comparator leaves the margin that ss_cold needs, and none meets ff_low_supply. Three attempts are recorded below, each at 19.6 µm² a pair device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Node (fF) at tt, ss_cold, ff_hot, ff_low_supply
+     - 30 pF (%) at the same corners
+   * - pair W 54 µm L 0.36 µm nf 6 (W/L 150), tail and loads unchanged
+     - 25.2, 16.6, 33.9, 59.6 for the comparator alone (own deck); the sense device runs in triode over most of the ramp at every corner, and at L 0.36 µm its Vsg moves with its Vsd
+     - not run
+   * - pair W 20 µm L 1 µm nf 3 (W/L 20), tail 48 fingers of W 2 µm L 2 µm, loads W 128 µm L 0.35 µm nf 16
+     - 11.37, 13.39, 11.03, 19.73
+     - -1.73, -1.84, -1.82, -2.88; the wider loads slowed the comparator, so the fixed time grew
+   * - pair and tail as the second, loads unchanged, each pair device's well on a source follower of its own gate (W 4.4 µm L 4.4 µm at 50 nA)
+     - 9.36, 10.87, 10.39, 17.49
+     - -1.49, -1.56, -1.70, -2.65
+
+Figures of the second and third attempts are from signoff sim of ratio_30p on the schematic, at tt, ss_cold and ff_hot through signoff/alswap.toml and at ff_low_supply through benches/crossings.toml. The comparator takes the third form with a wider pair and a faster follower. Each pair device has its own n-well, driven by a pfet_01v8_lvt source follower of its gate (MF1 on vth, MF2 on sns, W 6.2 µm L 3.1 µm, well on its source, drain on vss), biased by four fingers of the tail's geometry (MFT1, MFT2, 100 nA). The gate-to-well voltage of the sense device then stays at the follower's Vsg, which carries a constant current, so the pair can steer, the tail can sag and the sense device can enter triode without moving the gate's charge. The pair acts through the well as well as the gate, and steers over Ut in place of n·Ut. The followers' mismatch enters the offset reduced by 1 - 1/n and the pair's by 1/n. Over 16 mismatch seeds of the own deck the firing level spread 3.0 mV (tt) and 3.1 mV (ss_cold) about its mean, against 4.6 mV for the former comparator with its loads and detector.
+
+The pair is W 28 µm L 0.7 µm in four 7 µm fingers (W/L 40). Its lower Vsg leaves the tail, 48 fingers of W 2 µm L 2 µm on vpt, 122.8 mV of Vsd at the trip at ss_cold against a Vdsat of 43.4 mV, and 566.3 mV against 59.6 mV at ff_low_supply, where it carries 0.707 µA and 1.179 µA (own runs of the comparator bench's deck with the tail's operating point saved, at ss_cold and ff_low_supply). Between mid-ramp and the trip the tail current falls by 8% at ss_cold. Each tail finger carries the current of a vpt unit within 4.7% at tt, ss_cold, ff_hot and ff_low_supply (own deck). The followers first took two fingers (50 nA). Their well node, about 0.2 pF with the pair device's gate-to-well capacitance, was then still settling after the reset and pulled the 30 pF net through the hold switch, and the reset residual read -0.213% at ff_hot against -0.196% (comparator bench). At 100 nA it reads -0.195%. The followers add 0.2 µA to the tail's current, and the comparator bench's supply current around the crossing reads 2.48 µA at tt against 2.31 µA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - ff_low_supply
+   * - node_capacitance (fF), before and after
+     - 11.93, 9.66
+     - 14.79, 11.35
+     - 11.97, 11.21
+     - 23.24, 19.87
+   * - ratio_30p (%)
+     - -1.46, -1.32
+     - -1.62, -1.33
+     - -1.72, -1.64
+     - -2.57, -2.50
+   * - ratio_5p (%)
+     - -0.95, -0.84
+     - -0.86, -0.70
+     -
+     -
+   * - comparator_delay (% of Tref)
+     - 0.206, 0.093
+     - 0.588, 0.112
+     - 0.178, 0.143
+     - 0.231, -0.143
+   * - reset_residual (% of vth)
+     - -0.172, -0.173
+     - -0.127, -0.131
+     - -0.196, -0.195
+     - -0.131, -0.085
+   * - vth_kick (mV)
+     - 0.087, 0.032
+     -
+     -
+     -
+
+The figures after the change are from signoff sim of the ratio_30p, ratio, comparator and pair benches on the schematic, on the comparator's own tree before it was joined with the compact core's mirror, trim and cascode (ff_low_supply through benches/crossings.toml). Those before it are from the sign-off run of .ci/run for node_capacitance, ratio_30p, ratio_5p and vth_kick, and from signoff sim of the comparator bench and of ratio_30p at ff_low_supply for the rest. The reset residual moved by 0.004% of vth at ss_cold and 0.002% at tt, about 12 µV and 6 µV on 30 pF, whose cause was not found. Part of the fall of the comparator delay is the detector firing about 1.3 mV before the pair's balance at ss_cold and 2.2 mV before it at ff_low_supply (own deck), so the delay reads negative at ff_low_supply. That lowers the firing level of both oscillators alike and cancels in the ratio. ff_low_supply still misses node_capacitance and ratio_30p (Corners beyond the sign-off's).
+
+On the joined tree, with the compact core's mirror, trim and L 3 µm cascode, the schematic reads node_capacitance 7.54, 9.18 and 8.32 fF, ratio_30p -1.24%, -1.28% and -1.49%, ratio_5p -0.79%, -0.63% and -1.04% and comparator_delay 0.099%, 0.094% and 0.138% at tt, ss_cold and ff_hot (signoff sim of each bench at each corner, schematic core). At ff_low_supply the node reads 17.08 fF and 30 pF -2.33% (signoff sim of ratio_30p through benches/crossings.toml, schematic core), both still outside their rows, and the model's cross_supply_hot reads -1.92% to -2.46% over its 10 samples at ff_hot, inside 2.5% (signoff sim of the model bench at ff_hot, schematic core).
+
 Ideal ratio without the switches on the capacitor nets
 ------------------------------------------------------
 
@@ -249,9 +325,9 @@ The shortest benches of each block were run once on the schematic at four crossi
      - -0.171, -0.063
      - -0.265, -0.042
 
-A second look at ff, 0.9 V, 70 C came from the model, whose chopped cross-supply read at ff_hot missed 2.5%. The ratio deck at 30 pF, run at ff_low_supply, reads -2.572% against Cx/Cref and a ramp-node capacitance of 23.24 fF (signoff sim of ratio_30p at ff_low_supply, schematic), against the project's 2.0% and the specification's 12 fF. The cause is the one of node_capacitance at ss_cold: at 0.9 V the comparator pair's common source nears vdd at the trip, so the sense device's gate charge lands on the ramp, and at 70 C on fast devices it is larger still. It is listed in signoff/pending (crossing_runs and cross_supply_hot) and is not mended yet.
+A second look at ff, 0.9 V, 70 C came from the model, whose chopped cross-supply read at ff_hot missed 2.5%. The ratio deck at 30 pF, run at ff_low_supply, reads -2.572% against Cx/Cref and a ramp-node capacitance of 23.24 fF (signoff sim of ratio_30p at ff_low_supply, schematic), against the project's 2.0% and the specification's 12 fF. The cause is the one of node_capacitance at ss_cold: at 0.9 V the comparator pair's common source nears vdd at the trip, so the sense device's gate charge lands on the ramp, and at 70 C on fast devices it is larger still. It was listed in signoff/pending (crossing_runs and cross_supply_hot). With the comparator's wells on followers the same deck reads -2.33% and 17.08 fF (signoff sim of ratio_30p at ff_low_supply, schematic core, present tree), still outside both rows and listed under crossing_runs, and the model's cross_supply_hot is met (Comparator wells on followers).
 
-The trim figures come from signoff sim of the trim bench at the four crossings with 2 mismatch samples each, every run in range. The bias starts and every conversion lies within ±1 count. One case misses: at ss_passives_low the comparator delay reads 0.941% of Tref against the 0.8% that the specification sets at 0.9 V, slow, 0 C. Low poly resistance raises the bias current, so Tref falls to 27.6 µs while the delay stays near 260 ns. It is listed in signoff/pending (``crossing_runs``). The 30 pF start misses the reset_residual row at every crossing, as it does at the sign-off corners.
+The trim figures come from signoff sim of the trim bench at the four crossings with 2 mismatch samples each, every run in range. The bias starts and every conversion lies within ±1 count. One case misses: at ss_passives_low the comparator delay reads 0.941% of Tref against the 0.8% that the specification sets at 0.9 V, slow, 0 C. Low poly resistance raises the bias current, so Tref falls to 27.6 µs while the delay stays near 260 ns. With the comparator's wells on followers the delay reads 73 ns, 0.257% of Tref (signoff sim of the comparator bench at ss_passives_low, schematic core, present tree), and the case is met. The startup, convert and trim benches were not rerun at the crossings on the present comparator. The 30 pF start misses the reset_residual row at every crossing, as it does at the sign-off corners.
 
 Device bypass in the solver
 ---------------------------
@@ -424,3 +500,45 @@ Cascode gain against the summing node
 -------------------------------------
 
 On the drawn core, taking isum's wiring out of the extracted 30 pF deck at tt lowered B's ramp node from 56.2 to 44.8 fF, so isum's capacitance reached the ramp through the L 0.5 cascode (Design review, review of the drawn core). The cascode MC and its park copy MDUMP are now W 2 L 3 in two fingers, the same drain on chg. With chg forced from vth/2 to vth, isum moves by vth/2 divided by 134 at tt, 135 at ss_cold and 130 at ff_hot, against 19 at tt and 24 at ss_cold for L 0.5 (own DC sweeps of bias, threshold, oscillator and pinned trim, schematic). isum rises from 0.62 to 0.76 V at ss_cold, which leaves the mirror 0.14 V, and the charge current at vth + 0.1 V still lies within 0.061% of its value at vth/2 there, against 0.054% for L 0.5. On the schematic, B's node reads 9.79 fF at tt, 12.94 fF at ss_cold and 9.74 fF at ff_hot, against 11.93, 14.79 and 11.97 fF before, and ratio_5p reads −0.904%, −0.777% and −1.044%, ratio_30p −1.371%, −1.581% and −1.546% (signoff sim of the ratio and ratio_30p benches, schematic). node_capacitance still misses at ss_cold, where the comparator's sense device takes most of it.
+
+Slow oscillator nodes on channel tracks
+---------------------------------------
+
+With the mirrors and trim redrawn as a cross-quad of eight wide devices and five binary devices a side, the extracted core fell from 907 to 319 devices and isum's wiring from 269 to 90 fF, but every net still reached a third-metal track in the channel below its row. On the 30 pF deck at tt the comparator's reset came 245 ns after the ramp crossed vth against 91 ns on the schematic, the reset pulse lasted 282 ns against 83 ns, and Tref grew 1.5% more than Cref's probed capacitance explained (own runs of the deck, extracted and schematic, first 0.45 ms). The nodes that a vpt unit charges (the detector's pull-up, the reset timer) carried 8.6 and 9.2 fF of wiring, most of it in second-metal stubs that crossed the channel's tracks. Each row's own nets now run on third-metal tracks inside the row, at the height of their contacts where that is free, and only nets that leave the row use the channel. The detector node fell to 4.8 fF, the timer to 5.3 fF and the comparator's output from 27 to 17 fF, the reset came 201 ns after the crossing and the pulse lasted 138 ns (own run of the same deck). LVS and DRC stay clean.
+
+Extracted decks and the KLU solver
+----------------------------------
+
+The 30 pF deck on the redrawn extracted core had not finished after 68 minutes at tt, while the same deck on the schematic core ended in 70 s. ngspice's own count over the first 0.45 ms gave 9,242 accepted points and 30 Newton iterations a point with KLU, against 3,186 points and 7.1 iterations a point with its default sparse solver (332 s against 35 s, the same reset times within 2 µs). With every wiring capacitor taken out of the extracted netlist, or with only its capacitors to ground, or only those between signal nets, the KLU run was as fast as the schematic's; with the capacitors to vdd and those between signal nets together it was slow. The cause inside the solver was not examined. The decks of benches/extracted.toml and the core row of signoff/cdc_core.toml now run without KLU: the whole 30 pF deck on the extracted core takes 116 s at tt, and the core configuration's sign-off 135 s against 649 s. The alswap configuration keeps KLU, because it simulates the schematic core, where KLU was the faster solver.
+
+Node figure on the extracted core
+---------------------------------
+
+The node figure of the 30 pF deck reads B's slopes on 30 pF and on Cref against the probed net capacitances, so an error of 0.37% in B's slope on Cref moves it by about 8.6 fF at tt. On the extracted core with the first in-row routing it read 27.81 fF, and 19.16, 19.23, 18.14, 19.10 and 19.12 fF with, in turn, the wiring capacitors of B's lines, of Cref, of every net of B, of B's lines and comparator, and of Cx taken out, while the 30 pF error moved only between -2.51% and -2.56%, except where the wiring of Cref or Cx went with its probed capacitance (own runs of the deck that signoff sim wrote). Each of those sets holds part of the sub-femtofarad coupling between B's lines and the two capacitor nets, which alone cannot carry 8.6 fF, so B's slope on Cref moves with something that those couplings disturb, most likely the settling after the swap that the deck times it in. The cause was not found. On the extracted core the node figure is therefore uncertain by several femtofarads, while the ratio figures do not use it.
+
+Ramp node on the drawn core
+---------------------------
+
+Three drawings of the compact core were run with the ratio decks on the extracted core (make -f tb/extracted.mk ratios, or the same decks through signoff sim at one corner):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - B's node (fF)
+     - 5 pF error (%)
+     - 30 pF error (%)
+   * - mirrors and trim as wide devices, ramp lines joined on second metal above their devices, every other net in the channel; the first comparator and a mirror at L 8 that was changed later (tt)
+     - 19.78
+     - not run
+     - -2.67
+   * - every row's own nets inside the row; the first comparator (tt, ss_cold, ff_hot)
+     - 27.81, 29.68, 27.78
+     - -1.51, -1.65, -1.63
+     - -2.51, -2.93, -2.70
+   * - the same with the comparator whose wells ride on followers, its pair in three wells (tt, ss_cold, ff_hot)
+     - 29.22, 29.84, 30.52
+     - -1.54, -1.62, -1.77
+     - -2.59, -2.85, -2.87
+
+The schematic of the present circuit reads -1.24%, -1.28% and -1.49% at 30 pF and -0.79%, -0.63% and -1.04% at 5 pF (signoff sim of the ratio_30p and ratio benches at tt, ss_cold and ff_hot, schematic core), so the drawing adds 1.35% to 1.57% at 30 pF and 0.73% to 0.99% at 5 pF. Most of it is fixed time: Tref grows with the wiring of the comparator chain and of the reset paths, which the schematic does not carry. The node figures above are uncertain by several femtofarads (Node figure on the extracted core). ratio_5p on the extracted core stays in signoff/pending under extracted_core with these figures.

@@ -83,7 +83,7 @@ Second review
      - A code found at 1.8 V is used for a 30 pF read at 0.9 V, ss, 0 C. The fixed delays (-1.21% at 30 pF), Cd (-0.56%) and the trim residual (0.4%) already use about -2.2%, and the comparator offsets shift by up to 0.7% per sigma between the two supplies, so a two-sigma part reads near -3.6% against the 2.5% of the specification. No row sees it, because read_5p calibrates and reads at one corner and supply_ratio runs without mismatch.
      - serious
      - The controller has a chopped read (input chop): the oscillators swap at half the window and the two halves add, so the pair's mismatch cancels to first order. The model calibrates at one supply limit and reads 30 pF with the chopped read at the other. At ss, 0 C it reads -1.56% to -1.92% over 10 samples, but at ff, 70 C it reads -2.10% to -2.56%, 2 of 10 samples outside 2.5% (sign-off run of .ci/run, schematic), because the error both oscillators share at 0.9 V is not cancelled by the chop: the transistors read -2.57% on a plain 30 pF ratio at ff, 0.9 V, 70 C. That part is open. The case holds on transistors: over six mismatch seeds at ss, 0 C, the pair's period ratio at code 16 moved by -1.47% to +1.62% between 0.9 V and 1.8 V, about half of each seed's own untrimmed offset, which is the share of the comparator offsets over VDD/3 (trim bench at ss_cold with the supply at 0.9 and 1.8 V, schematic, first cut).
-     - bench ``model``, rows cross_supply (ss_cold) and cross_supply_hot (ff_hot, listed in ``signoff/pending``), and bench ``logic`` for the chopped read itself.
+     - bench ``model``, rows cross_supply (ss_cold) and cross_supply_hot (ff_hot), and bench ``logic`` for the chopped read itself.
    * - S2
      - Both comparators hang on one vth tap of about 0.9 MΩ. A reset of A drops the common source and well of A's pair by about 0.3 V and couples charge into vth through the threshold-side device. With 10 pF of decoupling vth dips 2.4 mV, and at 30 pF B's ramp (0.67 mV/µs) can fire up to 3.6 µs early on A's reset, so a ratio just above 15 locks to 15.00.
      - serious
@@ -187,6 +187,55 @@ Found in the project's own runs
      - minor
      - None yet: the row is met, and the bench is unchanged. Why the redrawn core settles slower at ss_cold was not examined.
      - signoff run of signoff/cdc_core.toml (+0.276% at ss_cold), and an own run of the same deck with the first turn at 1.6 ms (+0.032%, drift 0.002%); doc/design_notes.rst, Core row at ss_cold on the redrawn core.
+
+
+Review after the drawn core
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The alswap configuration simulates the schematic core, which carries no wiring on its ramp lines, so its ratio, read and cross-supply figures are better than the drawn circuit's: B's node read 11.9 to 14.8 fF there against 56 to 59 fF extracted on the former drawing.
+     - serious
+     - Open. The core is redrawn (E5, E6) and its ratio decks run extracted as a make target, but the alswap rows still simulate the schematic core. ``signoff/pending`` (extracted_core) names every row that the drawn node and the drawn delays move: the ratio rows, node_capacitance, the convert rows, read_5p and the model's read and cross-supply rows, and model_agreement.
+     - ``make -f tb/extracted.mk ratios`` (doc/results/extracted_ratios.txt); the alswap configuration with the core's layout key is the next step.
+   * - E2
+     - The model took the ramp's peak before the reset as the trip level, which holds the rise during the comparator delay; the fit cancelled it with a negative delay, and the pull then placed B's crossing after its own edge.
+     - serious
+     - The model fits each oscillator's peak over vth against its slope as Vos + k·td, so the offset is the level at the trip and td the crossing-to-reset time, positive; the pull uses td. A direct trip from the comparator's output was tried and dropped (doc/design_notes.rst, Trip at the comparator's balance).
+     - tests/test_model.py fits synthetic ramps of known offset and delay back, in both orders; bench ``agree`` compares the model with the transistors at 2, 5 and 30 pF (rows model_agreement, model_agreement_2p, model_agreement_30p).
+   * - E3
+     - The model's jitter was Cref's at every capacitance, so a 30 pF read carried 0.011 counts rms against the 0.04 to 0.17 that its 15 times slower slope gives.
+     - moderate
+     - The comparator's input noise and the current noise are kept as parameters from .noise, and each period's jitter comes from the slope, current and period of the net in use. On 30 pF it reads about 430 to 490 ns a period against about 46 ns on Cref (model bench at tt and ss_cold, 2 samples, schematic).
+     - tests/test_model.py: jitter scales as 1/slope; bench ``model``, rows sndr and sndr_stretch.
+   * - E4
+     - With cal_each set and a conversion waiting, a time-out in the clock where trim_load rose cleared busy and then the trim load set it again, so the controller idled with busy high.
+     - moderate
+     - A trim load is refused in the clock of a time-out.
+     - bench ``logic``: both in one clock (row logic_bench); the former controller gives three failures on that case.
+   * - E5
+     - On the drawn core each ramp node carried 56 to 59 fF against the 20 fF budget, from the charge and sense lines on channel tracks and from isum through an L 0.5 cascode (gain about 19 by a DC sweep, 46 by the wiring removed).
+     - serious
+     - The core is redrawn compact: the mirrors as a cross-quad of wide devices near the charge paths (isum 87 fF of wiring against 269 to 297 fF), the cascode at L 3 (gain 134 at tt), and each row's own nets on tracks inside the row (chg 4.2 fF, sns 16.8 fF with the follower on it). B's node figure reads 29.2, 29.8 and 30.5 fF at tt, ss_cold and ff_hot, a figure uncertain by several femtofarads on the extracted core, and ratio_5p -1.54%, -1.62% and -1.77% against 1.5%. Three drawings are recorded (doc/design_notes.rst, Ramp node on the drawn core), and the row stays open under extracted_core.
+     - ``make -f tb/extracted.mk ratios`` at tt, ss_cold and ff_hot (doc/results/extracted_ratios.txt).
+   * - E6
+     - The extracted core had 907 devices and 2,876 capacitors, so a ratio deck took 9 to 29 minutes and a convert deck 54 minutes.
+     - serious
+     - Four wide mirror devices a side and five binary trim devices a side with no decoder: 395 devices and 1,145 capacitors, above the goal of 350 devices because the comparator's tail of 48 fingers and the two followers add 128 devices. Without the KLU solver the 30 pF deck on the extracted core takes 116 s at tt and the core configuration's sign-off 135 s (doc/design_notes.rst, Extracted decks and the KLU solver). The processor budget of the whole sign-off is open (ci_two_cores).
+     - the device and capacitor counts in doc/results/extracted_ratios.txt; ci_two_cores in ``signoff/pending``.
+   * - E7
+     - The comparator's pair was W/L 10, so at 0.9 V the common source rose within 80 mV of vdd at the trip, the tail left saturation and the sense gate's charge landed on the ramp: node 14.8 fF at ss_cold and 23.2 fF at ff, 0.9 V, 70 C.
+     - serious
+     - The pair is W 28 µm L 0.7 µm (W/L 40) at the former gate area, and each pair device's well is driven by a source follower of its own gate, so the sense device's gate-to-well voltage holds still while the pair steers; the tail is 48 fingers of W 2 µm L 2 µm, with 122.8 mV of Vsd at the trip at ss_cold against a Vdsat of 43.4 mV (doc/design_notes.rst, Comparator wells on followers). node_capacitance reads 7.54, 9.18 and 8.32 fF at tt, ss_cold and ff_hot, comparator_delay 0.094% at ss_cold, and the model's cross_supply_hot -1.92% to -2.46% over 10 samples, all met on the schematic core. At ff, 0.9 V, 70 C the node still reads 17.08 fF and 30 pF -2.33% against the project's 2.0%, listed under crossing_runs.
+     - bench ``ratio_30p`` (node_capacitance) at every corner and at ff_low_supply through benches/crossings.toml; bench ``model`` at ff_hot (cross_supply_hot).
 
 
 Rows against the case they guard

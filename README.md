@@ -66,12 +66,12 @@ Rows in `signoff/pending` are not met or not built yet, each with its reason; `m
 |---|---|---|
 | cdc_bias | xschem/cdc_bias.sch | subthreshold beta multiplier in res_xhigh_po with a start-up leg; gate lines vpb (20 nA mirrors), vpt (comparator tails) and vnb (level shifters) |
 | cdc_vth | xschem/cdc_vth.sch | res_xhigh_po divider with taps at VDD/3 (vth) and VDD/4 (vcas), about 160 pF of accumulation-mode decoupling on vth |
-| cdc_osc | xschem/cdc_osc.sch | pfet_01v8_lvt mirror of 144 fingers (W 0.56 µm, L 10 µm a finger) behind one cascode, PMOS-input five-transistor comparator near 1.2 µA, reset pulse timer, an output pulse of about 5 µs a period, and a park path that carries the mirror current to ground while the oscillator is off, so that an enable does not kick vpb |
-| cdc_trim | xschem/cdc_trim.sch | 31 mirror units, thermometer-coded from the five bits by a row and column decoder supplied from vdd, one unit and one standard-threshold switch a step, 0.625% a step |
-| cdc_trim_pinned | xschem/cdc_trim_pinned.sch | A's 31 trim units and switches, the same structure as cdc_trim with the switches tied at code 16 and no decoder |
+| cdc_osc | xschem/cdc_osc.sch | pfet_01v8_lvt mirror of four devices (W 32.4 µm, L 6 µm, 36 units each) behind one L 3 µm cascode, PMOS-input five-transistor comparator near 1.2 µA whose pair (W 28 µm, L 0.7 µm) has each n-well on a source follower of its own gate, reset pulse timer, an output pulse of about 5 µs a period, and a park path that carries the mirror current to ground while the oscillator is off, so that an enable does not kick vpb |
+| cdc_trim | xschem/cdc_trim.sch | five binary-weighted pfet_01v8_lvt devices of 1, 2, 4, 8 and 16 units (L 20 µm, L 18.2 µm for bit 4), each behind its own standard-threshold switch in its own well, three inverters from vdd on each bit, about 0.62% a step |
+| cdc_trim_pinned | xschem/cdc_trim_pinned.sch | A's five trim devices and switches, the same as cdc_trim with the switches tied at code 16 and no inverters |
 | cdc_swap | xschem/cdc_swap.sch | transmission-gate crossbar for the charge and sense lines, and the same reset path on each capacitor: a wide switch that opens first and a small hold switch released 50 to 80 ns later by two vpt units |
 | cdc_ls | xschem/cdc_ls.sch | current-mode up-shifter into the always-on domain |
-| cdc_core | layout/cdc_core.tcl, spice/cdc_core.spice | both oscillators, both trim arrays with B's decoder, the swap matrix, both reset paths and Cref, drawn in Magic about one axis with B's half the mirror image of A's; the SPICE file is the schematic that LVS holds the drawing to |
+| cdc_core | layout/cdc_core.tcl, spice/cdc_core.spice | both oscillators, both trim arrays with B's bit inverters, the swap matrix, both reset paths and Cref, drawn in Magic about one axis with B's half the mirror image of A's; the SPICE file is the schematic that LVS holds the drawing to |
 | alswap_cdc | spice/alswap_cdc.spice | core, bias, threshold and level shifters |
 | cdc_ctrl | rtl/cdc_ctrl.sv | counters, conversion sequence, calibration search, time-outs (doc/controller.rst) |
 
@@ -79,50 +79,49 @@ Every device in the oscillator domain has L of 0.35 µm or more, and no own subc
 
 ## Layout of the core
 
-The core is drawn by one Magic script, layout/cdc_core.tcl, from the kit's device generators, and written to build/layout/cdc_core.gds by `make layout` (6 s). It is drawn about a vertical axis: every item of A is placed left of it and B's twin is drawn as its mirror image, so that the lines of A and B have the same lengths and neighbours. Its rows are, from the top:
+The core is drawn by one Magic script, layout/cdc_core.tcl, from the kit's device generators, and written to build/layout/cdc_core.gds by `make layout` (2 s). It is drawn about a vertical axis: every item of A is placed left of it and B's twin is drawn as its mirror image, so that the lines of A and B have the same lengths and neighbours. Its rows are, from the top:
 
-- B's trim decoder, in rows of minimum logic on B's side, each gate's pull-up beside its pull-down; A's trim switches are tied to the rails at code 16 and need no decoder;
-- one array of 10 rows and 36 columns, with a dummy column at each end and an n-tap ring, holding the 288 mirror units and the 62 trim units. Every net takes places in pairs turned through 180 degrees about the centre, B's places mirror A's, and trim pair j holds units 2j and 2j+1 in its own column, so each set of units has its centroid at the centre and code 16 turns on eight whole pairs. The trim switches, each in its own well on its unit's node, stand below their columns, and vpb leaves over the top of the array;
-- both oscillators, each with its comparator (input pair interdigitated ABBA), then the four swap gates of its charge and sense lines, then its charge and park paths towards the axis;
+- B's bit inverters; A's trim switches are tied to the rails at code 16 and need none;
+- the mirrors as a cross-quad over two rows, A's four devices at the places (-3, top), (1, top), (-1, bottom) and (3, bottom) and B's at the mirror places, so both centroids are the quad's centre, with a dummy at each row end;
+- between the mirror rows, both trim arrays, bit 4 nearest the axis and each switch beside its bit;
+- both oscillators, each with its comparator (the threshold side of the pair split in two wells about the sense side, each follower beside its side), then the four swap gates of its charge and sense lines, then its charge and park paths towards the axis;
 - the swap selects and the reset gating of both sides around Cref, which sits on the axis;
 - the reset paths of Cref and Cx, drawn by one procedure and mirrored about the axis.
 
-Each row has a channel of third-metal tracks below it, in which a net of A and its twin of B share a track. The bias lines vpt, vth and vcas run farthest from the row between vdd and vss, so that no switching line runs beside them. Nets that reach several rows or a port climb fourth-metal trunks, placed as mirrored pairs for A and B and for the supplies and bias lines, and the ports are labelled on them (vpb on its strap). doc/cdc_core_layout.png is drawn from the GDS by `make picture`.
+A net that stays within one row runs on a third-metal track inside that row, at the height of its own contacts where that is free, so that the ramp lines, the comparator's output and the nodes that a vpt unit charges get short wires. Nets that leave their row take a third-metal track in the channel below the row, where a net of A and its twin of B share a track, and climb fourth-metal trunks placed as mirrored pairs. The bias lines vpb, vpt, vth and vcas run farthest from the row between vdd and vss, so that no switching line runs beside them. doc/cdc_core_layout.png is drawn from the GDS by `make picture`.
 
-signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics). Figures from `signoff run signoff/cdc_core.toml` on the present tree (SIGNOFF PASS; the three corners of the core bench took 649 s, beside other simulations), extracted with capacitance only, with the wiring summed by layout/wiring.py over the extracted cdc_core of that run:
+signoff/cdc_core.toml holds the drawing checks and one row on the core alone (benches/core.sp: B's period over A's, each in turn on Cref at code 16, with bias and threshold from their schematics), simulated without the KLU solver (doc/design_notes.rst, Extracted decks and the KLU solver). Figures from `signoff run signoff/cdc_core.toml` on the present tree (SIGNOFF PASS, 172 s on three cores), extracted with capacitance only, with the wiring summed by layout/wiring.py over the extracted cdc_core of that run:
 
 | Item | Figure |
 |---|---|
-| area (bounding box) | 82,481 µm² |
+| area (bounding box) | 172,450 µm² (699.7 µm by 246.5 µm); the comparator's tail of 48 fingers sets the width |
+| devices and capacitors of the extraction | 395 and 1,145 |
 | DRC, KLayout deck and Magic's full rules | 0 errors |
-| LVS against build/netlist/cdc_core.spice | match; 144 units on isum_a and on isum_b, 62 trim units each on its own node, 30 dummies, A's trim switches on the rails |
-| wiring on cref | 146.8 fF; on the former drawing, with the same capacitor, 86.9 fF of its 140.3 fF was Magic's overlap inside the kit's MIM (not recounted here) |
-| wiring on cx | 48.6 fF |
-| wiring on chg_a, sns_a, chg_b, sns_b | 13.2, 18.9, 13.1, 19.4 fF |
-| wiring on isum_a, isum_b | 268.9, 296.7 fF, of which 58.6 and 57.5 fF to vpb |
-| core_period_match (limit ±0.31%, half a trim step) | +0.102% tt, +0.276% ss_cold, +0.035% ff_hot; at ss_cold +0.032% with the first turn 1.6 ms after power-up in place of 0.6 ms (own run of the same deck, doc/design_notes.rst, Core row at ss_cold on the redrawn core); schematic -0.025% tt, -0.068% ss_cold (signoff sim) |
-| A's period on Cref at code 16 | 50.2 µs tt, 52.0 µs ss_cold, 45.1 µs ff_hot (the same run); schematic 45.8 µs tt, 47.6 µs ss_cold |
+| LVS against build/netlist/cdc_core.spice | match |
+| wiring on cref, cx | 145.4 fF (about 87 fF of it Magic's overlap inside the kit's MIM), 50.1 fF |
+| wiring on chg_a, sns_a, chg_b, sns_b | 4.2, 16.8, 4.2, 16.8 fF; 6.0 fF of each sense line couples to its follower's well, which moves with it |
+| wiring on isum_a, isum_b | 84.2, 86.6 fF, of which 28.1 and 27.6 fF to vpb |
+| core_period_match (limit ±0.31%, half a trim step) | -0.031% tt, +0.061% ss_cold, -0.001% ff_hot |
+| A's period on Cref at code 16 | 48.3 µs tt, 52.7 µs ss_cold, 42.0 µs ff_hot |
 
-`python3 layout/wiring.py NETLIST NET...` sums the capacitance of nets in an extracted netlist, such as build/signoff/cdc_core/netlists/cdc_core.spice after a sign-off run. The planted fault tests/faults/dummy_column.patch turns the last active column of the array into dummies and is caught by LVS.
+`python3 layout/wiring.py NETLIST NET...` sums the capacitance of nets in an extracted netlist, such as build/signoff/cdc_core/netlists/cdc_core.spice after a sign-off run. The planted fault tests/faults/dummy_column.patch pastes the dummy line over the outer mirror device of each row, so that each mirror keeps two of its four devices, and is caught by LVS.
 
 ### Runs on the extracted core
 
-The converter decks with the drawn core extracted with capacitance only, and bias, threshold and level shifters from their schematics (`make -f tb/extracted.mk extracted`, doc/results/extracted.txt). One run takes 9 to 29 minutes for a ratio deck and 54 minutes or more for a convert deck on one core, and the trim bench's 30 samples took 66 minutes on four, all beside other runs; the supply deck did not end (below); the sign-off's alswap configuration therefore keeps the schematic core, and these figures stand in signoff/pending under extracted_core. `signoff sim --corner` judges every row of a bench at the corner it is given, so the results file also prints convert_tt at ss_cold and ff_hot, where its limit does not apply.
+The converter decks with the drawn core extracted with capacitance only (395 devices, 1,145 capacitors), and bias, threshold and level shifters from their schematics. The ratio decks at 5 pF and 30 pF come from `make -f tb/extracted.mk ratios` (doc/results/extracted_ratios.txt); the startup and 2 pF decks at every corner, and the convert and power decks at tt, from `make -f tb/extracted.mk extracted` (doc/results/extracted.txt, whose header names the runs it holds; the convert deck at ss_cold and ff_hot, the supply deck and the trim bench were not run on this drawing). The sign-off's alswap configuration still simulates the schematic core, and these figures stand in signoff/pending under extracted_core. `signoff sim --corner` judges every row of a bench at the corner it is given, and its row lines say 'on the schematic' whenever some cells come from their schematics.
 
-The ratio rows miss, because each oscillator's ramp node carries 56 to 59 fF of wiring and devices against 11.9 fF on the schematic (doc/design_notes.rst, Charge and sense lines add to the ramp node on the drawn core). The same cause takes the conversion at ff_hot to -1.96 counts, 0.04 counts inside convert_corners.
+The 5 pF and 30 pF ratios miss: B's node figure reads 29 to 31 fF against the 20 fF budget, and Tref and Tx carry fixed time from the wiring of the comparator chain and the reset paths, which the schematic does not have (doc/design_notes.rst, Ramp node on the drawn core).
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| convert_tt, convert_corners: code minus 16 Cx/Cref (code) | ±1.5 counts (tt), ±2 | -0.46 (37) | -1.65 (32) | -1.96 (40) |
-| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -2.15% | -2.57% | -2.57% |
-| ratio_2p (project row) | ±2.0% | +0.37% | +0.79% | -0.28% |
-| ratio_30p (project row) | ±2.0% | -3.75% | -4.26% | -4.08% |
-| node_capacitance (project row) | 12 fF | 56.2 fF | 56.2 fF | 59.3 fF |
-| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 in range, -0.288% to +0.295%, sigma 1.83% | |
-| bias_startup | 200 µs | 105.4 µs | 119.3 µs | 78.5 µs |
-| supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | no figure: the deck was stopped after 114 minutes, 54 of them in the net probe at 1.8 V, the third of its four transients | | |
-| power at 1.8 V, 10 pF | 12 µW | 6.12 µW | | |
-| A's period on Cref at code 16 (ratio deck) | | 50.2 µs | 52.1 µs | 45.0 µs |
+| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -1.54% | -1.62% | -1.77% |
+| ratio_2p (project row) | ±2.0% | +0.17% | +0.44% | -0.01% |
+| ratio_30p (project row) | ±2.0% | -2.59% | -2.85% | -2.87% |
+| B's node figure (ratio_30p) | 20 fF budget | 29.2 fF | 29.8 fF | 30.5 fF |
+| convert_tt: code minus 16 Cx/Cref (code) | ±1.5 counts | -0.52 (37) | not run | not run |
+| bias_startup | 200 µs | 152.5 µs | 173.6 µs | 116.8 µs |
+| power at 1.8 V, 10 pF | 12 µW | 6.38 µW | | |
+| A's period on Cref at code 16 (ratio deck) | | 48.3 µs | 52.7 µs | 42.0 µs |
 
 ## Building and testing
 
@@ -143,6 +142,7 @@ It netlists the schematics with xschem, draws the core in Magic, compiles the co
 | `make plots` | the datasheet's plots from doc/results and the sign-off values of signoff/alswap.toml, by doc/plots.py |
 | `make schematic-picture` | doc/cdc_osc.png from the oscillator's schematic, through xschem's SVG export and rsvg-convert |
 | `make -f tb/calibrate.mk calibrate-tt` | one power-up calibration on transistors at tt with the controller in co-simulation (86 minutes on one core), recorded in doc/results/calibration_tt.txt |
+| `make -f tb/extracted.mk ratios` | the 5 pF and 30 pF ratio decks at every corner on the drawn core extracted with capacitance only, with the extracted device and capacitor counts, recorded in doc/results/extracted_ratios.txt |
 | `make -f tb/extracted.mk extracted` | the ratio, convert and startup decks at every corner, power and supply at tt and the 30-seed trim bench at ss_cold on the drawn core extracted with capacitance only (benches/extracted.toml), recorded in doc/results/extracted.txt |
 
 `.ci/run` installs matplotlib with pip for the plots and their tests. The project needs these tools, which it does not install: `signoff`, ngspice 45 with its XSPICE code models and the Icarus co-simulation library, xschem, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, the SKY130 kit in `$PDK_ROOT`, and rsvg-convert for `make schematic-picture`.
