@@ -23,6 +23,10 @@ PROBE_ENABLE = (390e-6, 406e-6)
 PROBE_FORCE = (395e-6, 403e-6)
 PROBE_READ = (399e-6, 403e-6)
 MAX_STEP = 5e-6
+# each supply ramp is written as points this far apart, so that the solver never crosses a
+# ramp in one step of MAX_STEP: a 5 us step across the start-up ramp once threw the
+# res_xhigh_po divider of cdc_vth onto its false solution at hundreds of volts
+RAMP_POINT = 0.25e-6
 
 def slow_period(vdd):
     """A bound on the reference period before any is measured: 2 pF to vdd/3 at 12 nA."""
@@ -138,11 +142,17 @@ def control_sources(steps, vaon, probe):
     return lines
 
 
+def ramp(begin, start, length, end):
+    """Points of a straight supply ramp, RAMP_POINT apart, that the solver steps along."""
+    count = max(1, math.ceil(length / RAMP_POINT - 1e-9))
+    return [(begin + length * k / count, start + (end - start) * k / count) for k in range(count + 1)]
+
+
 def supply_source(steps):
-    points = [(0.0, 0.0), (10e-6, steps.vdd)]
+    points = ramp(0.0, 0.0, 10e-6, steps.vdd)
     for time, supply, _ in steps.segments:
         if abs(supply - points[-1][1]) > 1e-9:
-            points += [(time, points[-1][1]), (time + 20e-6, supply)]
+            points += ramp(time, points[-1][1], 20e-6, supply)
     return " ".join(f"{time:.9g} {volts:.6g}" for time, volts in points)
 
 

@@ -542,3 +542,8 @@ Three drawings of the compact core were run with the ratio decks on the extracte
      - -2.59, -2.85, -2.87
 
 The schematic of the present circuit reads -1.24%, -1.28% and -1.49% at 30 pF and -0.79%, -0.63% and -1.04% at 5 pF (signoff sim of the ratio_30p and ratio benches at tt, ss_cold and ff_hot, schematic core), so the drawing adds 1.35% to 1.57% at 30 pF and 0.73% to 0.99% at 5 pF. Most of it is fixed time: Tref grows with the wiring of the comparator chain and of the reset paths, which the schematic does not carry. The node figures above are uncertain by several femtofarads (Node figure on the extracted core). ratio_5p on the extracted core stays in signoff/pending under extracted_core with these figures.
+
+Model bench sample on the divider's false solution
+--------------------------------------------------
+
+In the sign-off run of .ci/run on the tree of the comparator on followers, the model bench at ss_cold sample 4 stopped in its scout run with "Timestep too small" at 403 µs on the park node of oscillator B, and seven alswap rows had no value for that sample. A dump of the same deck showed vth at 1,911 V and vcas at -805 V from 5.6 µs on: the solver had taken one step of 5.5 µs across the 10 µs start-up ramp of vdd, and the res_xhigh_po divider of cdc_vth, whose body resistance falls with the square of its voltage, settled on its false solution at hundreds of volts; the scout's probe switches then left the solver no step it could take. The deck ran with the kit's ngbehavior=hsa and failed the same way with and without KLU; without hsa the sample ran. The model bench was the only bench with a 5 µs step limit (the others use 1 µs or less). Its supply ramps are now written as points 0.25 µs apart, so that no step crosses a ramp, and the model bench at ss_cold ran every one of five samples (signoff sim of the model bench at ss_cold, 5 samples, schematic core; read_5p 317 to 319 counts, read_30p -1.68% to -1.04%).

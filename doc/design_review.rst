@@ -187,6 +187,11 @@ Found in the project's own runs
      - minor
      - None yet: the row is met, and the bench is unchanged. Why the redrawn core settles slower at ss_cold was not examined.
      - signoff run of signoff/cdc_core.toml (+0.276% at ss_cold), and an own run of the same deck with the first turn at 1.6 ms (+0.032%, drift 0.002%); doc/design_notes.rst, Core row at ss_cold on the redrawn core.
+   * - P7
+     - The model bench stepped up to 5 µs, and at ss_cold sample 4 one step crossed the 10 µs start-up ramp of vdd: the res_xhigh_po divider of cdc_vth settled on its false solution (vth 1,911 V, vcas -805 V) and the scout run stopped, so seven alswap rows had no value for that sample and the sign-off failed.
+     - moderate
+     - The model bench writes each supply ramp as points 0.25 µs apart, so no step crosses a ramp (doc/design_notes.rst, Model bench sample on the divider's false solution).
+     - signoff sim of the model bench at ss_cold, 5 samples, schematic core: sample 4 stopped before the change and every sample ran after it; sign-off run of .ci/run.
 
 
 Review after the drawn core
