@@ -242,7 +242,7 @@ The sign-off corners combine these conditions as follows. Every figure of the el
 Electrical characteristics
 --------------------------
 
-Min and max are the lowest and highest figures over the three corners, and typical is the figure at tt. A row taken at one corner gives its figure under typical, except a worst case, whose figure stands under the bound it is held to. The limit of each row is the specification's, or the project's own where marked. Every ratio is taken against Cx/Cref, with each capacitance including the devices and wiring of its own net. Sources refer to the runs listed at the end. The next sign-off run replaces the rows marked former design.
+Min and max are the lowest and highest figures over the three corners, and typical is the figure at tt. A row taken at one corner gives its figure under typical, except a worst case, whose figure stands under the bound it is held to. The limit of each row is the specification's, or the project's own where marked. Every ratio is taken against Cx/Cref, with each capacitance including the devices and wiring of its own net. Sources refer to the runs listed at the end.
 
 .. list-table::
    :header-rows: 1
@@ -257,25 +257,25 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - Source
    * - Conversion error, code minus 16·Cx/Cref (±1.5 at tt, ±2 at every corner)
      - 5 pF, M = 16, code 16, controller in co-simulation
-     - -0.88
-     - +0.28
-     - +0.28
+     - -0.95
+     - +0.50
+     - +0.50
      - counts
-     - schematic, run 6, former design
+     - schematic, run 1
    * - The same
      - 5 pF, M = 16, code 16, controller in co-simulation, tt
      -
      - -0.52
      -
      - counts
-     - extracted, run 9
+     - extracted, run 8
    * - Ratio error Tx/Tref (±1.5)
      - 5 pF, code 16
-     - -1.16
-     - -0.95
-     - -0.86
+     - -1.04
+     - -0.79
+     - -0.63
      - %
-     - schematic, run 6, former design
+     - schematic, run 1
    * - Ratio error Tx/Tref (±1.5, not met)
      - 5 pF, code 16
      - -1.77
@@ -285,25 +285,25 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - extracted, run 4
    * - Ratio error Tx/Tref (±2.0, project)
      - 2 pF, code 16
-     - -0.21
-     - -0.01
-     - +0.22
+     - -0.18
+     - +0.00
+     - +0.14
      - %
-     - schematic, run 6, former design
+     - schematic, run 1
    * - The same
      - 2 pF, code 16
      - -0.01
      - +0.17
      - +0.44
      - %
-     - extracted, run 9
+     - extracted, run 8
    * - Ratio error Tx/Tref (±2.0, project)
      - 30 pF, code 16
-     - -1.72
-     - -1.46
-     - -1.46
+     - -1.49
+     - -1.24
+     - -1.24
      - %
-     - schematic, run 6, former design
+     - schematic, run 1
    * - Ratio error Tx/Tref (±2.0, project, not met)
      - 30 pF, code 16
      - -2.87
@@ -314,24 +314,24 @@ Min and max are the lowest and highest figures over the three corners, and typic
    * - Change of Tx/Tref with supply (±0.5)
      - 0.9 V to 1.8 V, tt, fixed code
      -
-     - +0.21
+     - +0.17
      -
      - %
-     - schematic, run 6, former design
+     - schematic, run 1
    * - Comparator delay over Tref (0.8 max)
      - ss_cold
      -
      -
-     - 0.59
+     - 0.094
      - %
-     - schematic, run 6, former design
-   * - Ramp-node capacitance (12 max, project, not met)
+     - schematic, run 1
+   * - Ramp-node capacitance (12 max, project)
      - oscillator B, 30 pF and Cref
-     - 11.93
-     - 11.93
-     - 14.79
+     - 7.54
+     - 7.54
+     - 9.18
      - fF
-     - schematic, run 6, former design
+     - schematic, run 1
    * - The same on the drawn core, uncertain by several fF
      - oscillator B, 30 pF and Cref
      - 29.2
@@ -341,30 +341,30 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - extracted, run 4
    * - Ramp start after reset, over vth (±0.01, project, not met)
      - 30 pF, within 1 µs of the end of reset
-     - -0.196
-     - -0.172
-     - -0.127
+     - -0.202
+     - -0.173
+     - -0.131
      - %
-     - schematic, run 6, former design
+     - schematic, run 1
    * - Step of vth at a reset of A (0.2 max)
      - Cx at 15.03·Cref
-     - 0.061
-     - 0.087
-     - 0.126
+     - 0.029
+     - 0.032
+     - 0.037
      - mV
-     - schematic, run 6, former design
+     - schematic, run 1
    * - Untrimmed spread of the pair's period ratio, sigma (reported)
      - ss_cold, 30 seeds
      -
-     - 2.20
+     - 1.74
      -
      - %
      - schematic, run 1
    * - Residual at the best trim code (±0.5)
      - ss_cold, 30 seeds, from periods at the end and centre codes, 30 of 30 in range
-     - -0.294
+     - -0.280
      -
-     - +0.310
+     - +0.303
      - %
      - schematic, run 1
    * - Trim LSB
@@ -425,7 +425,7 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - schematic, run 1
    * - Bias settling after a supply ramp (200 max)
      - worse of a fast and a slow ramp
-     - 112.5
+     - 112.4
      - 147.0
      - 167.8
      - µs
@@ -436,7 +436,7 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - 152.5
      - 173.6
      - µs
-     - extracted, run 9
+     - extracted, run 8
    * - Period of B over A, minus one (±0.31, project)
      - each on Cref at code 16
      - -0.031
@@ -454,65 +454,72 @@ Min and max are the lowest and highest figures over the three corners, and typic
    * - Oscillator-domain power, logic excluded (12 max)
      - 1.8 V, tt, Cx = 10 pF
      -
-     - 5.81
+     - 6.32
      -
      - µW
-     - schematic, run 6, former design
+     - schematic, run 1
    * - The same
      - 1.8 V, tt, Cx = 10 pF
      -
      - 6.38
      -
      - µW
-     - extracted, run 9
+     - extracted, run 8
    * - Read of 5 pF after calibration (320 ± 8)
      - M = 128, every corner, with mismatch
-     - 316
-     - 317.5
+     - 315
      - 318
+     - 319
      - counts
-     - model, run 6, former design
+     - model, run 1
    * - Code SNDR (50 min, stretch 58)
      - slow sine of Cx from 2 to 30 pF, M = 128
-     - 61.9
-     - 63.4
-     - 65.4
+     - 61.7
+     - 63.3
+     - 65.2
      - dB
-     - model, run 6, former design
+     - model, run 1
    * - Model minus transistors on Tx/Tref (±0.3)
      - 5 pF, tt
      -
-     - +0.046
+     - +0.015
      -
      - %
-     - model and schematic, run 6, former design
+     - model and schematic, run 1
+   * - The same
+     - 2 pF and 30 pF, tt
+     - -0.002
+     -
+     - +0.029
+     - %
+     - model and schematic, run 1
    * - Calibrated read of 2, 5 and 30 pF against Cx/Cref (±2.5, project)
      - M = 128, every corner, with mismatch
-     - -2.18
+     - -2.19
      -
-     - +0.87
+     - +0.85
      - %
-     - model, run 6, former design
+     - model, run 1
    * - Chopped read of 30 pF, calibrated at one supply limit and read at the other (±2.5)
      - ss, 0 C, with mismatch
-     - -1.92
+     - -1.52
      -
-     - -1.56
+     - -1.19
      - %
-     - model, run 6, former design
+     - model, run 1
    * - The same
      - ff, 70 C, with mismatch
-     - -2.56
+     - -2.37
      -
-     - -2.10
+     - -2.01
      - %
-     - model, run 6, former design, 2 of 10 samples miss (signoff/pending)
+     - model, run 1
 
 The specification holds the 5 pF ratio on the extracted core. There the present design reads -1.54% at tt, -1.62% at ss_cold and -1.77% at ff_hot, and misses ±1.5% at every corner (extracted, run 4). The 30 pF ratio misses the project's ±2.0% in the same run. Most of the difference from the schematic is fixed time, because the extracted wiring of the comparator chain and of the reset paths lengthens each period (Design notes, Ramp node on the drawn core). The node figure of that run is uncertain by several femtofarads on the extracted core (Design notes, Node figure on the extracted core). These rows stand in signoff/pending under extracted_core. The sign-off's converter figures come from the schematic core.
 
 The trim figures of runs 1 and 2 belong to the present trim. Its widths were set without mismatch at ss_cold, where every step lies between 0.97 and 1.04 LSB (run 2). At tt and ff_hot the 15 to 16 step, at which every bit changes, narrows to 0.885 and 0.764 LSB, because the kit shifts the narrow low bits more with the corner than the wide high ones (Design notes, Binary trim of five devices). Over the 30 seeds of run 2 the 15 to 16 step lies 0.236 LSB rms about one LSB, every seed is monotonic, and the worst step, 1.502 LSB, is that of seed 19 from code 15 to 16. Every seed of both runs has a best code within ±0.5%.
 
-The model now takes each oscillator's trip level as the ramp's peak less its slope times the fitted delay, builds B's current at any code from measured bit weights (codes 0, 1, 2, 4, 8 and 16), and computes each period's jitter from the slope and period of the net in use (Error model). Its rows above come from the former model on the former design, where its typical figures are the median of 10 samples at tt, and its minimum and maximum span tt, ss_cold and ff_hot with 10 samples each. The former model missed the specification's 2.5% at ff, 70 C when it calibrated at one supply limit and read 30 pF at the other, because the error that both oscillators share at 0.9 V, which the chopped read does not cancel, reached -2.57% at 30 pF on the transistors there.
+The model now takes each oscillator's trip level as the ramp's peak less its slope times the fitted delay, builds B's current at any code from measured bit weights (codes 0, 1, 2, 4, 8 and 16), and computes each period's jitter from the slope and period of the net in use (Error model). Its rows above come from the present model and design (run 1), where its typical figures are the median of 10 samples at tt, and its minimum and maximum span tt, ss_cold and ff_hot with 10 samples each. The former model on the former design missed the specification's 2.5% at ff, 70 C when it calibrated at one supply limit and read 30 pF at the other, because the error that both oscillators share at 0.9 V, which the chopped read does not cancel, reached -2.57% at 30 pF on the transistors there; with the comparator's wells on followers the same read lies between -2.01% and -2.37% (run 1).
 
 .. image:: trim_transfer.png
    :alt: trim transfer with the best code and residual of each seed
@@ -522,12 +529,12 @@ The trim plot (doc/trim_transfer.png) shows the nominal transfer of a matched pa
 .. image:: ratio_error.png
    :alt: read and ratio error against Cx at three corners
 
-The error against Cx/Cref (doc/ratio_error.png): the model's calibrated read at M = 128 from 2 to 30 pF, sample 1 at each corner (run 7, doc/results/model_linearity.csv), and the transistors' Tx/Tref at code 16 at 2, 5 and 30 pF (run 6). The model's steps come from the count's quantisation at M = 128.
+The error against Cx/Cref (doc/ratio_error.png): the model's calibrated read at M = 128 from 2 to 30 pF, sample 1 at each corner (run 6, doc/results/model_linearity.csv), and the transistors' Tx/Tref at code 16 at 2, 5 and 30 pF on the present design (run 1). The model's steps come from the count's quantisation at M = 128.
 
 .. image:: code_spectrum.png
    :alt: code spectrum of the SNDR record
 
-The code spectrum of the SNDR record (doc/code_spectrum.png): 256 conversions at M = 128 of a sine of Cx from 2 to 30 pF, tt, sample 1, 63.6 dB (model, run 7, doc/results/model_spectrum.csv). Both plots are drawn by ``make plots`` from the sign-off values and the model's tables, and both belong to the former design and model.
+The code spectrum of the SNDR record (doc/code_spectrum.png): 256 conversions at M = 128 of a sine of Cx from 2 to 30 pF, tt, sample 1, 63.6 dB (model, run 6, doc/results/model_spectrum.csv). Both plots are drawn by ``make plots`` from the sign-off values and the model's tables. The model's curves and the spectrum belong to the former design and model; the transistor points of the error plot belong to the present design.
 
 Conversion timing
 -----------------
@@ -547,12 +554,12 @@ Calibration runs 1024 clocks after rst_n is released, on recal, on a start while
 
     Tcal = 19·1025 µs + 810·Tref,
 
-which is about 59 ms with Tref = 48.3 µs (Controller, Calibration). On the former design, one power-up calibration on transistors at tt, the schematic core with the controller's RTL in co-simulation and 5 pF on Cx, found code 16 with busy low 57.98 ms after the release of rst_n (schematic, run 8, former design). Every wait for an oscillator edge is bounded by 4095 clocks, after which err rises, busy falls and the code is marked invalid.
+which is about 59 ms with Tref = 48.3 µs (Controller, Calibration). On the former design, one power-up calibration on transistors at tt, the schematic core with the controller's RTL in co-simulation and 5 pF on Cx, found code 16 with busy low 57.98 ms after the release of rst_n (schematic, run 7, former design). Every wait for an oscillator edge is bounded by 4095 clocks, after which err rises, busy falls and the code is marked invalid.
 
 Power and area
 --------------
 
-On the former design the oscillator domain drew 5.81 µW at 1.8 V, tt, with Cx = 10 pF, level shifters included and logic excluded (schematic, run 6, former design). The present comparator adds two follower tails of 100 nA to each oscillator, and the present design's power has not been simulated. A disabled oscillator still carries its mirror current through the park path to ground.
+The oscillator domain draws 6.32 µW at 1.8 V, tt, with Cx = 10 pF, level shifters included and logic excluded (schematic, run 1), and 6.38 µW on the drawn core (extracted, run 8). Both figures include the comparator's two follower tails of 100 nA in each oscillator. A disabled oscillator still carries its mirror current through the park path to ground.
 
 The drawn core (layout/cdc_core.tcl) holds both oscillators, both trim arrays with the bit buffers of B, the swap matrix, both reset paths and Cref, drawn about one axis with B's half the mirror image of A's. The mirrors of A and B form a cross-quad over two rows with a dummy at each row end, and the trim bits of both sides stand between the two rows. Each row's own nets run on third-metal tracks inside the row, and only nets that leave the row use the channel below it. Its bounding box is 699.7 µm by 246.5 µm, about 172,000 µm², read from the Magic log of ``make layout`` (run 5). Extracted with capacitance only, it holds 395 devices and 1145 capacitors (run 4). DRC and LVS are clean (run 3). The bias, the threshold divider, the level shifters and the controller are not drawn yet, so the macro's full area is not known.
 
@@ -572,7 +579,7 @@ Runs
    * - Run
      - Description
    * - 1
-     - ``signoff sim signoff/alswap.toml`` of single benches on the schematic core with the present mirror, trim and cascode: the trim bench at ss_cold with 30 mismatch samples, the crossing bench at ff_hot, and the startup bench at each corner. All of these were run before the comparator's wells were put on followers.
+     - Sign-off run of ``bash .ci/run`` with an empty HOME on the present tree (20.0 minutes on 8 cores, 135.5 minutes of processor time): the converter benches at three corners, the 30-seed trim bench at ss_cold, the crossing bench at ff_hot, the model bench at three corners with 10 mismatch samples each, and the agree bench, all on the schematic core, with signoff/cdc_core.toml on the drawn core.
    * - 2
      - ``make trim-sweep`` on the present mirror, trim and cascode: charge currents at every trim code with the ramp held at vdd/6, over 30 seeds at ss_cold and without mismatch at each corner, on the schematic (doc/results/trim_sweep.csv).
    * - 3
@@ -582,10 +589,8 @@ Runs
    * - 5
      - ``make layout`` on the present tree: the core's GDS and the bounding box in Magic's log.
    * - 6
-     - Sign-off run of ``bash .ci/run`` with an empty HOME on the former design: the converter benches, the 30-seed trim bench, the model bench at three corners with 10 mismatch samples each, and the agree bench, all on the schematic core.
-   * - 7
      - ``make model-records`` on the former model and design: the model bench at the three corners and at 0, 27 and 70 C with 2 samples each, and at ss_cold with 30 samples (doc/results/model_*.csv).
-   * - 8
+   * - 7
      - ``make -f tb/calibrate.mk calibrate-tt`` on the former design: the power-up calibration at tt, the schematic core with the controller's RTL in co-simulation and a digital clock (doc/results/calibration_tt.txt).
-   * - 9
+   * - 8
      - ``make -f tb/extracted.mk extracted`` on the present tree, of which the startup and 2 pF decks at every corner and the convert and power decks at tt were run, on the drawn core extracted with capacitance only, with bias, threshold and level shifters from their schematics (doc/results/extracted.txt, whose header names those runs). The convert deck at ss_cold and ff_hot, the supply deck and the 30-seed trim bench were not run on the present drawing.

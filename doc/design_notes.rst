@@ -242,7 +242,7 @@ The pair is W 28 µm L 0.7 µm in four 7 µm fingers (W/L 40). Its lower Vsg lea
 
 The figures after the change are from signoff sim of the ratio_30p, ratio, comparator and pair benches on the schematic, on the comparator's own tree before it was joined with the compact core's mirror, trim and cascode (ff_low_supply through benches/crossings.toml). Those before it are from the sign-off run of .ci/run for node_capacitance, ratio_30p, ratio_5p and vth_kick, and from signoff sim of the comparator bench and of ratio_30p at ff_low_supply for the rest. The reset residual moved by 0.004% of vth at ss_cold and 0.002% at tt, about 12 µV and 6 µV on 30 pF, whose cause was not found. Part of the fall of the comparator delay is the detector firing about 1.3 mV before the pair's balance at ss_cold and 2.2 mV before it at ff_low_supply (own deck), so the delay reads negative at ff_low_supply. That lowers the firing level of both oscillators alike and cancels in the ratio. ff_low_supply still misses node_capacitance and ratio_30p (Corners beyond the sign-off's).
 
-On the joined tree, with the compact core's mirror, trim and L 3 µm cascode, the schematic reads node_capacitance 7.54, 9.18 and 8.32 fF, ratio_30p -1.24%, -1.28% and -1.49%, ratio_5p -0.79%, -0.63% and -1.04% and comparator_delay 0.099%, 0.094% and 0.138% at tt, ss_cold and ff_hot (signoff sim of each bench at each corner, schematic core). At ff_low_supply the node reads 17.08 fF and 30 pF -2.33% (signoff sim of ratio_30p through benches/crossings.toml, schematic core), both still outside their rows, and the model's cross_supply_hot reads -1.92% to -2.46% over its 10 samples at ff_hot, inside 2.5% (signoff sim of the model bench at ff_hot, schematic core).
+On the joined tree, with the compact core's mirror, trim and L 3 µm cascode, the schematic reads node_capacitance 7.54, 9.18 and 8.32 fF, ratio_30p -1.24%, -1.28% and -1.49%, ratio_5p -0.79%, -0.63% and -1.04% and comparator_delay 0.099%, 0.094% and 0.138% at tt, ss_cold and ff_hot (signoff sim of each bench at each corner, schematic core). At ff_low_supply the node reads 17.08 fF and 30 pF -2.33% (signoff sim of ratio_30p through benches/crossings.toml, schematic core), both still outside their rows, and the model's cross_supply_hot reads -1.92% to -2.46% over its 10 samples at ff_hot, inside 2.5% (signoff sim of the model bench at ff_hot, schematic core), and -2.01% to -2.37% in the sign-off run of .ci/run after the model bench's supply ramps were written point by point.
 
 Ideal ratio without the switches on the capacitor nets
 ------------------------------------------------------

@@ -184,7 +184,7 @@ Figures of one ``signoff sim`` run of the bench ``model`` at tt and one at ss_co
 
 B's current at code 31, built from code 0 and the five bits, is 19.4758 nA at tt sample 1. The former bench timed code 31 itself on the same sample and read 19.4755 nA (signoff sim of the model bench at tt before the bit weights).
 
-cross_supply is a row at ss_cold and cross_supply_hot the same case at ff_hot. The runs above do not include ff_hot. Before the comparator's wells were put on followers, a sign-off run of .ci/run read the chopped 30 pF read after a calibration at the other supply limit at −2.10% to −2.56% at ff_hot, 2 of 10 samples outside 2.5%, which the model ascribes to the gain error of the 30 pF read at the low supply and not to the offsets, which the chopped read cancels. With the present comparator the same 10 samples read −1.92% to −2.46% (signoff sim of the model bench at ff_hot, schematic core).
+cross_supply is a row at ss_cold and cross_supply_hot the same case at ff_hot. The runs above do not include ff_hot. Before the comparator's wells were put on followers, a sign-off run of .ci/run read the chopped 30 pF read after a calibration at the other supply limit at −2.10% to −2.56% at ff_hot, 2 of 10 samples outside 2.5%, which the model ascribes to the gain error of the 30 pF read at the low supply and not to the offsets, which the chopped read cancels. With the present comparator the same 10 samples read −1.92% to −2.46% (signoff sim of the model bench at ff_hot, schematic core), and −2.01% to −2.37% in the sign-off run of .ci/run after the model bench's supply ramps were written point by point (Design notes, Model bench sample on the divider's false solution).
 
 The read errors are mostly the gain error that calibration on Cref cannot remove: C\ :sub:`d`, t\ :sub:`d` and t\ :sub:`r` weigh more on Cref than on the sensor. The planted fault ``pinned_trim_on_b`` (A's pinned trim units on B's summing node) drives the calibration to code 0 and reads 5 pF as 285 and 286 counts at tt (two samples, run on a patched copy before the present trip and jitter). The sign-off plants it only at a release, because it reruns read_5p over 30 model runs.
 

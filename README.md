@@ -24,39 +24,39 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (47.9 minutes on 8 cores, 305 minutes of processor time; every alswap figure is the same as in the run before the swap gates moved into the oscillator rows, because the alswap benches simulate the schematic core). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core). The drawn core's own figures are under Layout of the core, and the converter decks on it under Runs on the extracted core.
+Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (20.0 minutes on 8 cores, 135.5 minutes of processor time by /usr/bin/time). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core). The drawn core's own figures are under Layout of the core, and the converter decks on it under Runs on the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| convert_tt, convert_corners: code minus 16 Cx/Cref (code) | ±1.5 counts (tt), ±2 | +0.28 (40) | -0.43 (35) | -0.88 | convert |
-| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -0.95% | -0.86% | -1.16% | ratio |
-| ratio_2p (project row) | ±2.0% | -0.01% | +0.22% | -0.21% | ratio_2p |
-| ratio_30p (project row) | ±2.0% | -1.46% | -1.62% | -1.72% | ratio_30p |
-| node_capacitance (project row, pending) | 12 fF | 11.93 fF | 14.79 fF | 11.97 fF | ratio_30p |
-| comparator_delay (row at ss_cold) | 0.8% of Tref | | 0.59% | | comparator |
-| reset_residual at 30 pF (project row, pending) | ±0.01% of vth | -0.172% | -0.127% | -0.196% | comparator |
-| vth_kick (ratio 15.03) | 0.2 mV | 0.087 mV | 0.061 mV | 0.126 mV | pair |
-| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 in range, -0.309% to +0.317%, sigma 1.95% | | trim |
-| bias_startup | 200 µs | 90.5 µs | 102.4 µs | 67.4 µs | startup |
-| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 2.58 pA, 0.999 | crossing |
+| convert_tt, convert_corners: code minus 16 Cx/Cref (code) | ±1.5 counts (tt), ±2 | +0.50 (40) | -0.49 (35) | -0.95 (44) | convert |
+| ratio_5p: Tx/Tref at 5 pF | ±1.5% | -0.79% | -0.63% | -1.04% | ratio |
+| ratio_2p (project row) | ±2.0% | +0.00% | +0.14% | -0.18% | ratio_2p |
+| ratio_30p (project row) | ±2.0% | -1.24% | -1.28% | -1.49% | ratio_30p |
+| node_capacitance (project row) | 12 fF | 7.54 fF | 9.18 fF | 8.32 fF | ratio_30p |
+| comparator_delay (row at ss_cold) | 0.8% of Tref | | 0.094% | | comparator |
+| reset_residual at 30 pF (project row, pending) | ±0.01% of vth | -0.173% | -0.131% | -0.202% | comparator |
+| vth_kick (ratio 15.03) | 0.2 mV | 0.032 mV | 0.029 mV | 0.037 mV | pair |
+| trim_in_range, trim_residual, trim_spread (30 seeds) | 1, ±0.5%, reported | | 30 in range, -0.280% to +0.303%, sigma 1.74% | | trim |
+| bias_startup | 200 µs | 147.0 µs | 167.8 µs | 112.4 µs | startup |
+| crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 1.24 pA, 1.054 | crossing |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.22 ns, 0.155 ns, 0 (bash flow/run.sh on the controller with the chopped read) | | | flow |
-| supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.21% | | | supply |
-| power at 1.8 V, 10 pF | 12 µW | 5.81 µW | | | power |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.56 ns, 0.146 ns, 0 (bash flow/run.sh on the controller) | | | flow |
+| supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.17% | | | supply |
+| power at 1.8 V, 10 pF | 12 µW | 6.32 µW | | | power |
 
 Figures of the error model (doc/model.rst), with its parameters from block runs on the schematic at each corner and 10 mismatch samples, from the same sign-off run.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| read_5p: 5 pF at M = 128 after calibration | 320 ± 8 counts | 316 to 318 | 316 to 318 | 316 to 318 | model |
-| sndr, sndr_stretch (stretch) | 50 dB, 58 dB | 62.9 to 63.9 dB | 61.9 to 63.1 dB | 64.2 to 65.4 dB | model |
-| model_agreement: model minus transistors on Tx/Tref at 5 pF | ±0.3% | +0.046% | | | agree |
-| read_2p (project row): calibrated read against Cx/Cref | ±2.5% | -0.62% to +0.18% | -0.04% to +0.87% | -0.89% to -0.19% | model |
-| read_5p_model (project row) | ±2.5% | -1.19% to -0.58% | -1.24% to -0.52% | -1.68% to -0.87% | model |
-| read_30p (project row) | ±2.5% | -2.01% to -1.25% | -2.04% to -1.33% | -2.18% to -1.40% | model |
-| cross_supply (project row at ss_cold), cross_supply_hot (project row at ff_hot, pending): chopped 30 pF read, calibrated at one supply limit and read at the other | ±2.5% | | -1.92% to -1.56% | -2.56% to -2.10%, 2 of 10 outside | model |
+| read_5p: 5 pF at M = 128 after calibration | 320 ± 8 counts | 317 to 319 | 317 to 319 | 315 to 318 | model |
+| sndr, sndr_stretch (stretch) | 50 dB, 58 dB | 62.9 to 63.8 dB | 61.7 to 62.7 dB | 64.1 to 65.2 dB | model |
+| model_agreement, model_agreement_2p, model_agreement_30p: model minus transistors on Tx/Tref at 5, 2 and 30 pF | ±0.3% | +0.015%, -0.002%, +0.029% | | | agree |
+| read_2p (project row): calibrated read against Cx/Cref | ±2.5% | -0.62% to +0.18% | -0.04% to +0.85% | -0.91% to -0.18% | model |
+| read_5p_model (project row) | ±2.5% | -0.90% to -0.27% | -1.24% to -0.53% | -1.70% to -0.59% | model |
+| read_30p (project row) | ±2.5% | -1.59% to -0.98% | -1.70% to -1.04% | -2.19% to -1.26% | model |
+| cross_supply (project row at ss_cold), cross_supply_hot (project row at ff_hot): chopped 30 pF read, calibrated at one supply limit and read at the other | ±2.5% | | -1.52% to -1.19% | -2.37% to -2.01% | model |
 
-One power-up calibration on transistors at tt, the schematic core with the controller's RTL in co-simulation and 5 pF on Cx, found code 16 with busy low 57.98 ms after the release of rst_n, and its logs hold no time reversal of the co-simulation (`make -f tb/calibrate.mk calibrate-tt`, 86 minutes on one core beside other runs, doc/results/calibration_tt.txt).
+On the former design, with the thermometer trim, the former mirror and cascode and the comparator of W/L 10, one power-up calibration on transistors at tt, the schematic core with the controller's RTL in co-simulation and 5 pF on Cx, found code 16 with busy low 57.98 ms after the release of rst_n, and its logs hold no time reversal of the co-simulation (`make -f tb/calibrate.mk calibrate-tt`, 86 minutes on one core beside other runs, doc/results/calibration_tt.txt).
 
 Rows in `signoff/pending` are not met or not built yet, each with its reason; `make check` prints that list before it runs the sign-off.
 
