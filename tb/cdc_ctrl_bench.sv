@@ -509,6 +509,18 @@ module cdc_ctrl_bench;
     end
   endtask
 
+  // a start of m periods that must calibrate first (A on Cref) and then finish its read
+  task automatic calibrated_read(input int m, input bit chopped, input int bound, input string name);
+    logic [5:0] seen;
+    bit finished;
+    pulse_start(m);
+    first_route(10, seen);
+    check(seen == ROUTE_A_CREF, {name, ": start did not calibrate"});
+    wait_not_busy(bound, finished);
+    check(finished, {name, ": conversion did not finish"});
+    finish_read(m, chopped, name);
+  endtask
+
   task automatic conversion_with(input int m, input real ratio, input bit chopped,
                                  input string name);
     bit finished;
@@ -563,7 +575,6 @@ module cdc_ctrl_bench;
     longint flagged_at;
     longint late;
     bit finished;
-    logic [5:0] seen;
     @(negedge clk);
     if (of_b) stop_b = 1'b1;
     else stop_a = 1'b1;
@@ -584,12 +595,7 @@ module cdc_ctrl_bench;
     @(negedge clk);
     chop = 1'b0;
     cx_over_cref = 2.0;
-    pulse_start(20);
-    first_route(10, seen);
-    check(seen == ROUTE_A_CREF, {name, ": next start did not calibrate"});
-    wait_not_busy(CALIBRATION_BOUND, finished);
-    check(finished, {name, ": conversion after recovery did not finish"});
-    finish_read(20, 1'b0, {name, ", conversion after recovery"});
+    calibrated_read(20, 1'b0, CALIBRATION_BOUND, {name, ", conversion after recovery"});
   endtask
 
   task automatic stuck_in_calibration(input bit of_b, input bit timing, input string name);
@@ -636,8 +642,6 @@ module cdc_ctrl_bench;
   task automatic timeout_with_trim_load(input string name);
     bit got;
     bit seen_timeout;
-    bit finished;
-    logic [5:0] seen;
     cx_over_cref = 2.0;
     @(negedge clk);
     cal_each = 1'b1;
@@ -668,12 +672,8 @@ module cdc_ctrl_bench;
     cycles(20);
     #1;
     check(!busy && route == ROUTE_OFF, {name, ": busy high while idle"});
-    pulse_start(20);
-    first_route(10, seen);
-    check(seen == ROUTE_A_CREF, {name, ": the load was taken, so the next start did not calibrate"});
-    wait_not_busy(CALIBRATION_BOUND, finished);
-    check(finished, {name, ": conversion after the time-out did not finish"});
-    finish_read(20, 1'b0, {name, ", conversion after the time-out"});
+    // a start that does not calibrate means the load was taken
+    calibrated_read(20, 1'b0, CALIBRATION_BOUND, {name, ", conversion after the time-out"});
   endtask
 
   // an oscillator that stops for a while inside a window and then resumes
@@ -825,21 +825,11 @@ module cdc_ctrl_bench;
     cal_each = 1'b1;
     linear_trim(160.0 / 151.3);
     cx_over_cref = 2.0;
-    pulse_start(24);
-    first_route(10, seen);
-    check(seen == ROUTE_A_CREF, "cal_each: start did not calibrate");
-    wait_not_busy(2 * CALIBRATION_BOUND, finished);
-    check(finished, "cal_each: conversion did not finish");
-    finish_read(24, 1'b0, "cal_each, m 24");
+    calibrated_read(24, 1'b0, 2 * CALIBRATION_BOUND, "cal_each, m 24");
     check(int'(trim) == 7, $sformatf("cal_each: code %0d, expected 7", trim));
     linear_trim(160.0 / 160.3);
     chop = 1'b1;
-    pulse_start(24);
-    first_route(10, seen);
-    check(seen == ROUTE_A_CREF, "cal_each: second start did not calibrate");
-    wait_not_busy(2 * CALIBRATION_BOUND, finished);
-    check(finished, "cal_each: chopped conversion did not finish");
-    finish_read(24, 1'b1, "cal_each, chopped m 24");
+    calibrated_read(24, 1'b1, 2 * CALIBRATION_BOUND, "cal_each, chopped m 24");
     check(int'(trim) == 16, $sformatf("cal_each: code %0d, expected 16", trim));
     @(negedge clk);
     cal_each = 1'b0;
