@@ -579,7 +579,7 @@ Runs
    * - Run
      - Description
    * - 1
-     - Sign-off run of ``bash .ci/run`` with an empty HOME on the present tree (20.0 minutes on 8 cores, 135.5 minutes of processor time): the converter benches at three corners, the 30-seed trim bench at ss_cold, the crossing bench at ff_hot, the model bench at three corners with 10 mismatch samples each, and the agree bench, all on the schematic core, with signoff/cdc_core.toml on the drawn core.
+     - Sign-off run of ``bash .ci/run`` with an empty HOME on the present tree (19.0 minutes on 8 cores, 126.2 minutes of processor time): the converter benches at three corners, the 30-seed trim bench at ss_cold, the crossing bench at ff_hot, the model bench at three corners with 10 mismatch samples each, and the agree bench, all on the schematic core, with signoff/cdc_core.toml on the drawn core.
    * - 2
      - ``make trim-sweep`` on the present mirror, trim and cascode: charge currents at every trim code with the ramp held at vdd/6, over 30 seeds at ss_cold and without mismatch at each corner, on the schematic (doc/results/trim_sweep.csv).
    * - 3

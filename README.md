@@ -24,7 +24,7 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (20.0 minutes on 8 cores, 135.5 minutes of processor time by /usr/bin/time). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core). The drawn core's own figures are under Layout of the core, and the converter decks on it under Runs on the extracted core.
+Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (19.0 minutes on 8 cores, 126.2 minutes of processor time by /usr/bin/time, run on 2f3e200; its figures equal those of the run on a848b01 value for value). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core). The drawn core's own figures are under Layout of the core, and the converter decks on it under Runs on the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
