@@ -203,11 +203,18 @@ Operating conditions
      -
      - 30
      - pF
+   * - Resistance in series with Cx (bond wire, pad, ESD and any filter resistor)
+     -
+     -
+     - 330
+     - Ω
    * - clk frequency
      -
      - 1
      -
      - MHz
+
+The series resistance must let 30 pF settle within the reset pulse, which is shortest at ff_hot. With 330 Ω between the pad and a 30 pF sensor, the 30 pF ratio at ff_hot and code 16 reads -2.91% against -2.87% without it, and the pad's lowest level after a reset reads -3.9 mV against -1.4 mV (extracted, run 9 against run 4). No larger resistance has been run.
 
 The sign-off corners combine these conditions as follows. Every figure of the electrical characteristics is taken at these three corners unless its condition names one.
 
@@ -312,12 +319,19 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - %
      - extracted, run 4
    * - Change of Tx/Tref with supply (±0.5)
-     - 0.9 V to 1.8 V, tt, fixed code
+     - 5 pF, 0.9 V to 1.8 V, tt, code 16
      -
      - +0.17
      -
      - %
      - schematic, run 1
+   * - The same on the drawn core (±0.5, not met)
+     - 5 pF, 0.9 V to 1.8 V, tt, code 16
+     -
+     - fails
+     -
+     - %
+     - extracted
    * - Comparator delay over Tref (0.8 max)
      - ss_cold
      -
@@ -493,14 +507,14 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - +0.029
      - %
      - model and schematic, run 1
-   * - Calibrated read of 2, 5 and 30 pF against Cx/Cref (±2.5, project)
+   * - Calibrated read of 2, 5 and 30 pF against Cx/Cref (±2.5, project), with parameters from the schematic core; 30 pF misses on the drawn core
      - M = 128, every corner, with mismatch
      - -2.19
      -
      - +0.85
      - %
      - model, run 1
-   * - Chopped read of 30 pF, calibrated at one supply limit and read at the other (±2.5)
+   * - Chopped read of 30 pF, calibrated at one supply limit and read at the other (±2.5), with parameters from the schematic core; misses on the drawn core
      - ss, 0 C, with mismatch
      - -1.52
      -
@@ -515,7 +529,7 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - %
      - model, run 1
 
-The specification holds the 5 pF ratio on the extracted core. There the present design reads -1.54% at tt, -1.62% at ss_cold and -1.77% at ff_hot, and misses ±1.5% at every corner (extracted, run 4). The 30 pF ratio misses the project's ±2.0% in the same run. Most of the difference from the schematic is fixed time, because the extracted wiring of the comparator chain and of the reset paths lengthens each period (Design notes, Ramp node on the drawn core). The node figure of that run is uncertain by several femtofarads on the extracted core (Design notes, Node figure on the extracted core). These rows stand in signoff/pending under extracted_core. The sign-off's converter figures come from the schematic core.
+The specification holds the 5 pF ratio on the extracted core. There the present design reads -1.54% at tt, -1.62% at ss_cold and -1.77% at ff_hot, and misses ±1.5% at every corner (extracted, run 4). It misses by more at ff, 0.9 V, 70 C, which lies inside the specification's supply and temperature ranges. The 30 pF ratio reads -2.59%, -2.85% and -2.87% in the same run, which misses the project's ±2.0% at every corner and lies outside the specification's 2.5% accuracy at ss_cold and ff_hot at code 16, before any trim residual or quantisation. The node figure of that run is uncertain by several femtofarads on the extracted core (Design notes, Node figure on the extracted core). Most of the difference from the schematic is fixed time, because the extracted wiring of the comparator chain and of the reset paths lengthens each period (Design notes, Ramp node on the drawn core). The same fixed time makes the supply change of Tx/Tref fail the specification's ±0.5% on the drawn core at tt, because it weighs about twice as much at 0.9 V, where the periods are about half as long. The +0.17% of the supply row is the schematic core's figure. A calibrated read of 30 pF on the drawn core therefore misses 2.5%, plain or chopped, and by more at ff, 0.9 V, 70 C, and the model's read and cross-supply rows hold only with their parameters from the schematic core. These rows stand in signoff/pending under extracted_core. The sign-off's converter figures come from the schematic core.
 
 The trim figures of runs 1 and 2 belong to the present trim. Its widths were set without mismatch at ss_cold, where every step lies between 0.97 and 1.04 LSB (run 2). At tt and ff_hot the 15 to 16 step, at which every bit changes, narrows to 0.885 and 0.764 LSB, because the kit shifts the narrow low bits more with the corner than the wide high ones (Design notes, Binary trim of five devices). Over the 30 seeds of run 2 the 15 to 16 step lies 0.236 LSB rms about one LSB, every seed is monotonic, and the worst step, 1.502 LSB, is that of seed 19 from code 15 to 16. Every seed of both runs has a best code within ±0.5%.
 
@@ -593,4 +607,6 @@ Runs
    * - 7
      - ``make -f tb/calibrate.mk calibrate-tt`` on the former design: the power-up calibration at tt, the schematic core with the controller's RTL in co-simulation and a digital clock (doc/results/calibration_tt.txt).
    * - 8
-     - ``make -f tb/extracted.mk extracted`` on the present tree, of which the startup and 2 pF decks at every corner and the convert and power decks at tt were run, on the drawn core extracted with capacitance only, with bias, threshold and level shifters from their schematics (doc/results/extracted.txt, whose header names those runs). The convert deck at ss_cold and ff_hot, the supply deck and the 30-seed trim bench were not run on the present drawing.
+     - ``make -f tb/extracted.mk extracted`` on the present tree, of which the startup and 2 pF decks at every corner and the convert and power decks at tt were run, on the drawn core extracted with capacitance only, with bias, threshold and level shifters from their schematics (doc/results/extracted.txt, whose header names those runs). The convert deck at ss_cold and ff_hot and the 30-seed trim bench were not run on the present drawing. On the drawn core the supply change of Tx/Tref at 5 pF fails ±0.5% at tt, and the supply deck's run on this drawing was stopped in its net probe at 1.8 V (Design notes, Extracted core too slow for the converter benches).
+   * - 9
+     - ``signoff sim benches/extracted.toml ratio_30p --corner ff_hot`` on a copy of the present tree whose 30 pF ratio deck places 330 Ω between the pad and the 30 pF sensor, on the drawn core extracted with capacitance only, with bias, threshold and level shifters from their schematics. The copy is not part of the project.

@@ -547,3 +547,10 @@ Model bench sample on the divider's false solution
 --------------------------------------------------
 
 In the sign-off run of .ci/run on the tree of the comparator on followers, the model bench at ss_cold sample 4 stopped in its scout run with "Timestep too small" at 403 µs on the park node of oscillator B, and seven alswap rows had no value for that sample. A dump of the same deck showed vth at 1,911 V and vcas at -805 V from 5.6 µs on: the solver had taken one step of 5.5 µs across the 10 µs start-up ramp of vdd, and the res_xhigh_po divider of cdc_vth, whose body resistance falls with the square of its voltage, settled on its false solution at hundreds of volts; the scout's probe switches then left the solver no step it could take. The deck ran with the kit's ngbehavior=hsa and failed the same way with and without KLU; without hsa the sample ran. The model bench was the only bench with a 5 µs step limit (the others use 1 µs or less). Its supply ramps are now written as points 0.25 µs apart, so that no step crosses a ramp, and the model bench at ss_cold ran every one of five samples (signoff sim of the model bench at ss_cold, 5 samples, schematic core; read_5p 317 to 319 counts, read_30p -1.68% to -1.04%).
+
+Supply change and the 30 pF read on the drawn core
+---------------------------------------------------
+
+The datasheet and the README gave supply_ratio (+0.17%) and the calibrated 30 pF reads as met from the schematic core, and called the drawn core's 30 pF figures a miss of the project's ±2.0% row only. A measurement of the drawn core outside the project's benches, at tt and code 16 with the controls driven by standard-cell buffers and the outputs loaded by flip-flops, found Tx/Tref at 5 pF changing by more than 0.5% from 0.9 V to 1.8 V, while the same measurement on the schematic core agreed with the supply bench. The cause is the fixed time that the drawing adds in the comparator chain and the reset paths (Ramp node on the drawn core), which weighs about twice as much at 0.9 V, where the periods are about half as long. The project's supply deck had not shown it, because its run on the drawn core was stopped (Extracted core too slow for the converter benches). The ratio decks on the drawn core read 30 pF at -2.85% at ss_cold and -2.87% at ff_hot at code 16 (make -f tb/extracted.mk ratios), outside the specification's 2.5% before any trim residual, so a calibrated 30 pF read on the drawn core misses 2.5%, plain or chopped. The documents and signoff/pending now give both as failing on the drawn core. The circuit is unchanged, and both stay under extracted_core with the fixed time of the drawing.
+
+The datasheet gave no limit on the resistance in series with the sensor, which the reset pulse, shortest at ff_hot, must settle 30 pF through. One run of the 30 pF ratio deck at ff_hot on the drawn core, on a copy with 330 Ω between the pad and the sensor, read -2.91% against -2.87% without it, and the pad's lowest level after a reset -3.94 mV against -1.38 mV (signoff sim benches/extracted.toml ratio_30p --corner ff_hot). The datasheet gives 330 Ω as the maximum. No larger resistance was run.

@@ -41,7 +41,7 @@ Figures of the schematic core in ngspice, with the controller in co-simulation w
 | crossing_leak, crossing_lsb | 12.5 pA, 0.9 to 1.1 units | | | 1.24 pA, 1.054 | crossing |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown bits | | | logic |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ns, 0 | 894.56 ns, 0.146 ns, 0 (bash flow/run.sh on the controller) | | | flow |
-| supply_ratio: Tx/Tref from 0.9 V to 1.8 V | ±0.5% | +0.17% | | | supply |
+| supply_ratio: Tx/Tref at 5 pF from 0.9 V to 1.8 V (fails on the drawn core) | ±0.5% | +0.17% (schematic) | | | supply |
 | power at 1.8 V, 10 pF | 12 µW | 6.32 µW | | | power |
 
 Figures of the error model (doc/model.rst), with its parameters from block runs on the schematic at each corner and 10 mismatch samples, from the same sign-off run.
@@ -53,8 +53,8 @@ Figures of the error model (doc/model.rst), with its parameters from block runs 
 | model_agreement, model_agreement_2p, model_agreement_30p: model minus transistors on Tx/Tref at 5, 2 and 30 pF | ±0.3% | +0.015%, -0.002%, +0.029% | | | agree |
 | read_2p (project row): calibrated read against Cx/Cref | ±2.5% | -0.62% to +0.18% | -0.04% to +0.85% | -0.91% to -0.18% | model |
 | read_5p_model (project row) | ±2.5% | -0.90% to -0.27% | -1.24% to -0.53% | -1.70% to -0.59% | model |
-| read_30p (project row) | ±2.5% | -1.59% to -0.98% | -1.70% to -1.04% | -2.19% to -1.26% | model |
-| cross_supply (project row at ss_cold), cross_supply_hot (project row at ff_hot): chopped 30 pF read, calibrated at one supply limit and read at the other | ±2.5% | | -1.52% to -1.19% | -2.37% to -2.01% | model |
+| read_30p (project row; parameters from the schematic core, misses on the drawn core) | ±2.5% | -1.59% to -0.98% | -1.70% to -1.04% | -2.19% to -1.26% | model |
+| cross_supply (project row at ss_cold), cross_supply_hot (project row at ff_hot): chopped 30 pF read, calibrated at one supply limit and read at the other; parameters from the schematic core, misses on the drawn core | ±2.5% | | -1.52% to -1.19% | -2.37% to -2.01% | model |
 
 On the former design, with the thermometer trim, the former mirror and cascode and the comparator of W/L 10, one power-up calibration on transistors at tt, the schematic core with the controller's RTL in co-simulation and 5 pF on Cx, found code 16 with busy low 57.98 ms after the release of rst_n, and its logs hold no time reversal of the co-simulation (`make -f tb/calibrate.mk calibrate-tt`, 86 minutes on one core beside other runs, doc/results/calibration_tt.txt).
 
@@ -108,9 +108,9 @@ signoff/cdc_core.toml holds the drawing checks and one row on the core alone (be
 
 ### Runs on the extracted core
 
-The converter decks with the drawn core extracted with capacitance only (395 devices, 1,145 capacitors), and bias, threshold and level shifters from their schematics. The ratio decks at 5 pF and 30 pF come from `make -f tb/extracted.mk ratios` (doc/results/extracted_ratios.txt); the startup and 2 pF decks at every corner, and the convert and power decks at tt, from `make -f tb/extracted.mk extracted` (doc/results/extracted.txt, whose header names the runs it holds; the convert deck at ss_cold and ff_hot, the supply deck and the trim bench were not run on this drawing). The sign-off's alswap configuration still simulates the schematic core, and these figures stand in signoff/pending under extracted_core. `signoff sim --corner` judges every row of a bench at the corner it is given, and its row lines say 'on the schematic' whenever some cells come from their schematics.
+The converter decks with the drawn core extracted with capacitance only (395 devices, 1,145 capacitors), and bias, threshold and level shifters from their schematics. The ratio decks at 5 pF and 30 pF come from `make -f tb/extracted.mk ratios` (doc/results/extracted_ratios.txt); the startup and 2 pF decks at every corner, and the convert and power decks at tt, from `make -f tb/extracted.mk extracted` (doc/results/extracted.txt, whose header names the runs it holds; the convert deck at ss_cold and ff_hot and the trim bench were not run on this drawing). The sign-off's alswap configuration still simulates the schematic core, and these figures stand in signoff/pending under extracted_core. `signoff sim --corner` judges every row of a bench at the corner it is given, and its row lines say 'on the schematic' whenever some cells come from their schematics.
 
-The 5 pF and 30 pF ratios miss: B's node figure reads 29 to 31 fF against the 20 fF budget, and Tref and Tx carry fixed time from the wiring of the comparator chain and the reset paths, which the schematic does not have (doc/design_notes.rst, Ramp node on the drawn core).
+The 5 pF and 30 pF ratios miss: B's node figure reads 29 to 31 fF against the 20 fF budget, and Tref and Tx carry fixed time from the wiring of the comparator chain and the reset paths, which the schematic does not have (doc/design_notes.rst, Ramp node on the drawn core). The same fixed time makes supply_ratio fail on the drawn core: at tt and code 16, Tx/Tref at 5 pF changes by more than ±0.5% from 0.9 V to 1.8 V, because the fixed time weighs about twice as much at 0.9 V, where the periods are about half as long. The +0.17% of Results is the schematic core's figure.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -119,6 +119,7 @@ The 5 pF and 30 pF ratios miss: B's node figure reads 29 to 31 fF against the 20
 | ratio_30p (project row) | ±2.0% | -2.59% | -2.85% | -2.87% |
 | B's node figure (ratio_30p) | 20 fF budget | 29.2 fF | 29.8 fF | 30.5 fF |
 | convert_tt: code minus 16 Cx/Cref (code) | ±1.5 counts | -0.52 (37) | not run | not run |
+| supply_ratio: Tx/Tref at 5 pF from 0.9 V to 1.8 V | ±0.5% | fails | | |
 | bias_startup | 200 µs | 152.5 µs | 173.6 µs | 116.8 µs |
 | power at 1.8 V, 10 pF | 12 µW | 6.38 µW | | |
 | A's period on Cref at code 16 (ratio deck) | | 48.3 µs | 52.7 µs | 42.0 µs |
