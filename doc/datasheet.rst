@@ -529,7 +529,7 @@ Min and max are the lowest and highest figures over the three corners, and typic
      - %
      - model, run 1
 
-The specification holds the 5 pF ratio on the extracted core. There the present design reads -1.54% at tt, -1.62% at ss_cold and -1.77% at ff_hot, and misses ±1.5% at every corner (extracted, run 4). It misses by more at ff, 0.9 V, 70 C, which lies inside the specification's supply and temperature ranges. The 30 pF ratio reads -2.59%, -2.85% and -2.87% in the same run, which misses the project's ±2.0% at every corner and lies outside the specification's 2.5% accuracy at ss_cold and ff_hot at code 16, before any trim residual or quantisation. The node figure of that run is uncertain by several femtofarads on the extracted core (Design notes, Node figure on the extracted core). Most of the difference from the schematic is fixed time, because the extracted wiring of the comparator chain and of the reset paths lengthens each period (Design notes, Ramp node on the drawn core). The same fixed time makes the supply change of Tx/Tref fail the specification's ±0.5% on the drawn core at tt, because it weighs about twice as much at 0.9 V, where the periods are about half as long. The +0.17% of the supply row is the schematic core's figure. A calibrated read of 30 pF on the drawn core therefore misses 2.5%, plain or chopped, and by more at ff, 0.9 V, 70 C, and the model's read and cross-supply rows hold only with their parameters from the schematic core. These rows stand in signoff/pending under extracted_core. The sign-off's converter figures come from the schematic core.
+The specification holds the 5 pF ratio on the extracted core. There the present design reads -1.54% at tt, -1.62% at ss_cold and -1.77% at ff_hot, and misses ±1.5% at every corner (extracted, run 4). It misses by more at ff, 0.9 V, 70 C, which lies inside the specification's supply and temperature ranges. The 30 pF ratio reads -2.59%, -2.85% and -2.87% in the same run, which misses the project's ±2.0% at every corner and lies outside the specification's 2.5% accuracy at ss_cold and ff_hot at code 16, before any trim residual or quantisation. The node figure of that run is uncertain by several femtofarads on the extracted core (Design notes, Node figure on the extracted core). Most of the difference from the schematic is fixed time, because the extracted wiring of the comparator chain and of the reset paths lengthens each period (Design notes, Ramp node on the drawn core). The same fixed time makes the supply change of Tx/Tref fail the specification's ±0.5% on the drawn core at tt, because it weighs about twice as much at 0.9 V, where the periods are about half as long. A calibrated read of 30 pF on the drawn core therefore misses 2.5%, plain or chopped, and by more at ff, 0.9 V, 70 C, and the model's read and cross-supply rows hold only with their parameters from the schematic core. These rows stand in signoff/pending under extracted_core. The sign-off's converter figures come from the schematic core.
 
 The trim figures of runs 1 and 2 belong to the present trim. Its widths were set without mismatch at ss_cold, where every step lies between 0.97 and 1.04 LSB (run 2). At tt and ff_hot the 15 to 16 step, at which every bit changes, narrows to 0.885 and 0.764 LSB, because the kit shifts the narrow low bits more with the corner than the wide high ones (Design notes, Binary trim of five devices). Over the 30 seeds of run 2 the 15 to 16 step lies 0.236 LSB rms about one LSB, every seed is monotonic, and the worst step, 1.502 LSB, is that of seed 19 from code 15 to 16. Every seed of both runs has a best code within ±0.5%.
 

@@ -242,10 +242,10 @@ Review after the drawn core
      - The pair is W 28 µm L 0.7 µm (W/L 40) at the former gate area, and each pair device's well is driven by a source follower of its own gate, so the sense device's gate-to-well voltage holds still while the pair steers; the tail is 48 fingers of W 2 µm L 2 µm, with 122.8 mV of Vsd at the trip at ss_cold against a Vdsat of 43.4 mV (doc/design_notes.rst, Comparator wells on followers). node_capacitance reads 7.54, 9.18 and 8.32 fF at tt, ss_cold and ff_hot, comparator_delay 0.094% at ss_cold, and the model's cross_supply_hot -2.01% to -2.37% over 10 samples, all met on the schematic core in the sign-off run of .ci/run. At ff, 0.9 V, 70 C the node still reads 17.08 fF and 30 pF -2.33% against the project's 2.0%, listed under crossing_runs.
      - bench ``ratio_30p`` (node_capacitance) at every corner and at ff_low_supply through benches/crossings.toml; bench ``model`` at ff_hot (cross_supply_hot).
    * - E8
-     - On the drawn core, fixed time moves Tx/Tref over 0.5% from 0.9 to 1.8 V and puts 30 pF outside 2.5%.
+     - The drawn core's fixed time moves Tx/Tref over 0.5% from 0.9 to 1.8 V and puts 30 pF outside 2.5%.
      - serious
-     - None yet; documents give both as failing (extracted_core).
-     - ``make -f tb/extracted.mk ratios``.
+     - None yet; listed under extracted_core.
+     - ``make -f tb/extracted.mk ratios`` (30 pF); the supply change is not simulated there.
 
 
 Rows against the case they guard

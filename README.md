@@ -24,7 +24,7 @@ Two matched ramp-and-reset oscillators charge the reference and the sensor with 
 
 ## Results
 
-Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (19.0 minutes on 8 cores, 126.2 minutes of processor time by /usr/bin/time, run on 2f3e200; its figures equal those of the run on a848b01 value for value). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core). The drawn core's own figures are under Layout of the core, and the converter decks on it under Runs on the extracted core.
+Figures of the schematic core in ngspice, with the controller in co-simulation where named, from the sign-off run of `bash .ci/run` with an empty HOME on the present tree (19.0 minutes on 8 cores, 126.2 minutes of processor time by /usr/bin/time, run on 2f3e200; its figures equal those of the run on a848b01 value for value, and the same benches on 836fc18 took 53.2 minutes and 350.9 minutes of user and system time). No figure in this table comes from an extracted layout: the alswap benches on the extracted core are pending (extracted_core). The drawn core's own figures are under Layout of the core, and the converter decks on it under Runs on the extracted core.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -110,7 +110,7 @@ signoff/cdc_core.toml holds the drawing checks and one row on the core alone (be
 
 The converter decks with the drawn core extracted with capacitance only (395 devices, 1,145 capacitors), and bias, threshold and level shifters from their schematics. The ratio decks at 5 pF and 30 pF come from `make -f tb/extracted.mk ratios` (doc/results/extracted_ratios.txt); the startup and 2 pF decks at every corner, and the convert and power decks at tt, from `make -f tb/extracted.mk extracted` (doc/results/extracted.txt, whose header names the runs it holds; the convert deck at ss_cold and ff_hot and the trim bench were not run on this drawing). The sign-off's alswap configuration still simulates the schematic core, and these figures stand in signoff/pending under extracted_core. `signoff sim --corner` judges every row of a bench at the corner it is given, and its row lines say 'on the schematic' whenever some cells come from their schematics.
 
-The 5 pF and 30 pF ratios miss: B's node figure reads 29 to 31 fF against the 20 fF budget, and Tref and Tx carry fixed time from the wiring of the comparator chain and the reset paths, which the schematic does not have (doc/design_notes.rst, Ramp node on the drawn core). The same fixed time makes supply_ratio fail on the drawn core: at tt and code 16, Tx/Tref at 5 pF changes by more than ±0.5% from 0.9 V to 1.8 V, because the fixed time weighs about twice as much at 0.9 V, where the periods are about half as long. The +0.17% of Results is the schematic core's figure.
+The 5 pF and 30 pF ratios miss: B's node figure reads 29 to 31 fF against the 20 fF budget, and Tref and Tx carry fixed time from the wiring of the comparator chain and the reset paths, which the schematic does not have (doc/design_notes.rst, Ramp node on the drawn core). The same fixed time makes supply_ratio fail on the drawn core: at tt and code 16, Tx/Tref at 5 pF changes by more than ±0.5% from 0.9 V to 1.8 V, because the fixed time weighs about twice as much at 0.9 V, where the periods are about half as long.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
